@@ -1,0 +1,1 @@
+"""Vilma active vector modulator generator."""
