@@ -1,7 +1,9 @@
 """SG13G2 drawing helpers."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -52,8 +54,16 @@ def load_kit_cells():
         raise SystemExit(f"layout: no ihp-sg13g2 KLayout set-up under {root}")
     sys.path.append(os.path.join(klayout_dir, "python"))
     sys.path.append(os.path.join(klayout_dir, "python", "pycell4klayout-api", "source", "python"))
-    # Import for its side effect: it registers SG13_dev
-    import sg13g2_pycell_lib  # noqa: F401
+    # Give the kit's preprocessor a private temp folder: it writes and deletes fixed
+    # names there, which collide when two layouts are drawn at once
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="vilma-pcells-")
+    try:
+        # Import for its side effect: it registers SG13_dev
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
 
 class Drawing:
