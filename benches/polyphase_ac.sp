@@ -34,6 +34,8 @@ let loss_db = max(loss_in_phase, loss_quadrature)
 let amplitude = db(quadrature / in_phase)
 let iq_amplitude_db = vecmax(abs(amplitude))
 let phase_error = ph(quadrature / in_phase) * 180 / pi - 90
+* Wrap the error into a half turn
+let phase_error = phase_error + 360 * (phase_error lt -180)
 let iq_phase_deg = vecmax(abs(phase_error))
 print loss_db
 print iq_amplitude_db

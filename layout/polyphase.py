@@ -137,6 +137,10 @@ class PolyphaseLayout:
         expected = {"dummies_per_end": DUMMIES_PER_END, "branch_columns": len(CENTROID), "dummy_rows_per_stage": 1}
         if record["floorplan"] != expected:
             raise SystemExit(f"polyphase layout: the record's floorplan {record['floorplan']} is not the drawn {expected}")
+        if 4 * self.geometry["units_per_branch"] != len(CENTROID):
+            raise SystemExit(
+                f"polyphase layout: {self.geometry['units_per_branch']} units per branch do not fill {len(CENTROID)} columns"
+            )
         self.drawing = Drawing("polyphase")
         self.cells = {}
         self.tracks = {}  # (channel, net) -> y

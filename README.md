@@ -43,13 +43,15 @@ The layout places each stage's resistors and capacitors in rows of eight unit de
 
 ### Results
 
-The rows below are the plan's budgets for the filter, not the modulator's specification. They hold on the extracted cell at every corner with the bench `benches/polyphase_ac.sp`, which drives the cell from 50 ohm per side and loads each output with 20 kOhm and 60 fF. The figures are the worst over the five corners from `signoff run signoff/vector_modulator.toml` on 2026-12-22.
+The rows below are the plan's budgets for the filter, not the modulator's specification. They hold on the extracted cell at every corner with the bench `benches/polyphase_ac.sp`, which drives the cell from 50 ohm per side and loads each output with 20 kOhm and 60 fF. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from `signoff run signoff/vector_modulator.toml` on 2026-12-22.
 
 | row | budget | worst | corner |
 |---|---|---|---|
 | polyphase_loss | at most 5 dB | 4.41 dB | sf_split |
 | polyphase_iq_amplitude | at most 0.5 dB | 0.108 dB | fast_hot |
 | polyphase_iq_phase | at most 2 degrees | 1.48 degrees | slow_cold |
+| polyphase_iq_amplitude_mc | at most 0.5 dB in each of 30 mismatch samples | 0.109 dB | tt, sample 29 |
+| polyphase_iq_phase_mc | at most 2 degrees in each of 30 mismatch samples | 0.89 degrees | tt, sample 16 |
 
 The same run passes drc, lvs and pex of `polyphase`, the lock, the rebuilt netlist and both planted faults of the cell. It ends SIGNOFF OPEN, because the modulator's rows wait for cells that are not built.
 
