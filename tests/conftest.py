@@ -1,5 +1,6 @@
 """Shared polyphase fixtures."""
 
+import json
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -50,3 +51,21 @@ def netlist_devices(generated_netlist) -> Counter:
         if tokens and tokens[0].lower().startswith("x"):
             counts.update(token for token in tokens if token in ("rppd", "cap_cmim"))
     return counts
+
+
+def changed_record(sizing_record: Path, folder: Path, name: str, change) -> Path:
+    """Write a copy of the sizing record with one change applied."""
+    record = json.loads(sizing_record.read_text())
+    change(record)
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def assert_refused(tool, record: Path, output: Path, says: str | None = None):
+    """Run a tool on a record and check that it stops without writing."""
+    result = tool(record, output)
+    assert result.returncode != 0
+    assert not output.exists()
+    if says:
+        assert says in result.stderr

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import HDL21_PYTHON, ROOT, run_tool
+from conftest import HDL21_PYTHON, ROOT, assert_refused, changed_record, run_tool
 
 GENERATOR = ROOT / "generators" / "polyphase.py"
 COMMITTED = ROOT / "netlist" / "polyphase.spice"
@@ -106,38 +106,20 @@ def test_device_counts_follow_the_floorplan(generated_netlist, sizing_record):
 
 
 def test_missing_record_fails(tmp_path):
-    output = tmp_path / "polyphase.spice"
-    result = generate(tmp_path / "absent.json", output)
-    assert result.returncode != 0
-    assert not output.exists()
-
-
-def test_record_without_geometry_fails(tmp_path, sizing_record):
-    record = json.loads(sizing_record.read_text())
-    del record["geometry"]
-    broken = tmp_path / "no_geometry.json"
-    broken.write_text(json.dumps(record))
-    output = tmp_path / "polyphase.spice"
-    result = generate(broken, output)
-    assert result.returncode != 0
-    assert "geometry" in result.stderr
-    assert not output.exists()
+    assert_refused(generate, tmp_path / "absent.json", tmp_path / "polyphase.spice")
 
 
 def test_garbled_record_fails(tmp_path):
-    output = tmp_path / "polyphase.spice"
-    result = generate(CASES / "not_json.json", output)
-    assert result.returncode != 0
-    assert not output.exists()
+    assert_refused(generate, CASES / "not_json.json", tmp_path / "polyphase.spice")
+
+
+def test_record_without_geometry_fails(tmp_path, sizing_record):
+    record = changed_record(sizing_record, tmp_path, "no_geometry", lambda record: record.pop("geometry"))
+    assert_refused(generate, record, tmp_path / "polyphase.spice", "geometry")
 
 
 def test_units_that_do_not_fill_the_columns_fail(tmp_path, sizing_record):
-    record = json.loads(sizing_record.read_text())
-    record["geometry"]["units_per_branch"] = 3
-    changed = tmp_path / "three_units.json"
-    changed.write_text(json.dumps(record))
-    output = tmp_path / "polyphase.spice"
-    result = generate(changed, output)
-    assert result.returncode != 0
-    assert "columns" in result.stderr
-    assert not output.exists()
+    record = changed_record(
+        sizing_record, tmp_path, "three_units", lambda record: record["geometry"].update(units_per_branch=3)
+    )
+    assert_refused(generate, record, tmp_path / "polyphase.spice", "columns")

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import PYTHON, ROOT, run_tool
+from conftest import PYTHON, ROOT, assert_refused, changed_record, run_tool
 
 DRAWER = ROOT / "layout" / "polyphase.py"
 CASES = ROOT / "tests" / "cases" / "polyphase"
@@ -142,40 +142,22 @@ def test_every_shape_is_on_the_grid(layout):
 
 
 def test_missing_record_fails(tmp_path):
-    output = tmp_path / "polyphase.gds"
-    result = draw(tmp_path / "absent.json", output)
-    assert result.returncode != 0
-    assert not output.exists()
+    assert_refused(draw, tmp_path / "absent.json", tmp_path / "polyphase.gds")
 
 
 def test_garbled_record_fails(tmp_path):
-    output = tmp_path / "polyphase.gds"
-    result = draw(CASES / "not_json.json", output)
-    assert result.returncode != 0
-    assert not output.exists()
+    assert_refused(draw, CASES / "not_json.json", tmp_path / "polyphase.gds")
 
 
 @pytest.mark.parametrize("key, value", [("dummies_per_end", 3), ("branch_columns", 6), ("dummy_rows_per_stage", 2)])
 def test_record_with_another_floorplan_fails(tmp_path, sizing_record, key, value):
-    record = json.loads(sizing_record.read_text())
-    assert record["floorplan"][key] != value
-    record["floorplan"][key] = value
-    changed = tmp_path / f"{key}.json"
-    changed.write_text(json.dumps(record))
-    output = tmp_path / "polyphase.gds"
-    result = draw(changed, output)
-    assert result.returncode != 0
-    assert "floorplan" in result.stderr
-    assert not output.exists()
+    assert json.loads(sizing_record.read_text())["floorplan"][key] != value
+    record = changed_record(sizing_record, tmp_path, key, lambda record: record["floorplan"].update({key: value}))
+    assert_refused(draw, record, tmp_path / "polyphase.gds", "floorplan")
 
 
 def test_units_that_do_not_fill_the_columns_fail(tmp_path, sizing_record):
-    record = json.loads(sizing_record.read_text())
-    record["geometry"]["units_per_branch"] = 3
-    changed = tmp_path / "three_units.json"
-    changed.write_text(json.dumps(record))
-    output = tmp_path / "polyphase.gds"
-    result = draw(changed, output)
-    assert result.returncode != 0
-    assert "columns" in result.stderr
-    assert not output.exists()
+    record = changed_record(
+        sizing_record, tmp_path, "three_units", lambda record: record["geometry"].update(units_per_branch=3)
+    )
+    assert_refused(draw, record, tmp_path / "polyphase.gds", "columns")

@@ -1,6 +1,6 @@
 # Vilma
 
-Vilma turns a phase-shifter specification into a sized, laid-out and verified active vector modulator on IHP SG13G2. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the first cell, the two-stage polyphase filter, from the specification through sizing, netlist and layout to sign-off. The other cells stand as open items in `signoff/pending`.
+Vilma is a tool that sizes, draws and signs off an active vector modulator on IHP SG13G2 from a phase-shifter specification. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the first cell, the two-stage polyphase filter, from the specification through sizing, netlist and layout to sign-off. The other cells stand as open items in `signoff/pending`.
 
 ## Set-up
 
