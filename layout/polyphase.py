@@ -46,9 +46,15 @@ class Row:
     devices: list
     # For capacitors: which side carries the top plate
     top_plate_up: bool = True
+    # Device sizes that differ from the row's, by column
+    parameters_by_column: dict = field(default_factory=dict)
+    # Placement, filled in when the rows are stacked
     top: float = 0.0
-    extent: tuple = (0.0, 0.0)
-    terminals: dict = field(default_factory=dict)
+    origin: float = 0.0
+    bottom: float = 0.0
+
+    def parameters_of(self, column: int) -> dict:
+        return self.parameters_by_column.get(column, self.parameters)
 
 
 def column_x(column: int) -> float:
@@ -92,7 +98,7 @@ def rows_of(geometry: dict) -> tuple[list, list]:
     stage2_r = Row("rppd", resistor(stage_length[1]), [])
     dummy_bottom = Row("rppd", resistor(stage_length[1]), [Device(c, "gnd", "gnd") for c in all_columns()])
 
-    for column, k, _unit in branch_columns():
+    for column, k, _ in branch_columns():
         phase = PHASES[k]
         stage1_r.devices.append(Device(column, STAGE1_INPUT[k], f"s1_{phase}"))
         # Capacitor rows list (up, down): stage 1 has its bottom plate up
@@ -107,7 +113,7 @@ def rows_of(geometry: dict) -> tuple[list, list]:
     bias = resistor(geometry["bias_length_um"], geometry["bias_width_um"])
     stage1_r.devices.append(Device(-2, "ppf_in_p", "vb"))
     stage1_r.devices.append(Device(-1, "ppf_in_n", "vb"))
-    stage1_r.parameters_by_column = {-2: bias, -1: bias}
+    stage1_r.parameters_by_column.update({-2: bias, -1: bias})
 
     rows = [dummy_top, stage1_r, stage1_c, stage2_c, stage2_r, dummy_bottom]
     s1 = [f"s1_{phase}" for phase in PHASES]
@@ -153,18 +159,18 @@ class PolyphaseLayout:
             self.cells[key] = self.drawing.kit_cell(kind, parameters)
         return self.cells[key]
 
-    def device_extent(self, row: Row, parameters: dict) -> tuple[float, float, float]:
-        """Return (below, above, body height) of a device about its origin, including its stub pads."""
+    def device_extent(self, row: Row, parameters: dict) -> tuple[float, float]:
+        """Return (below, above) of a device about its origin, including its stub pads."""
         if row.kind == "rppd":
             length = float(parameters["l"][:-1])
-            return -0.61 - 0.4, length + 0.61 + 0.4, length
+            return -0.61 - 0.4, length + 0.61 + 0.4
         side = float(parameters["w"][:-1])
         # Top plate landing sits 1.1 um beyond the Metal5 plate, with a TopMetal1 pad around it
         landing_reach = 0.6 + 1.1 + 0.82
         plate_reach = 0.6
         if row.top_plate_up:
-            return -plate_reach, side + landing_reach, side
-        return -landing_reach, side + plate_reach, side
+            return -plate_reach, side + landing_reach
+        return -landing_reach, side + plate_reach
 
     def build(self):
         rows, channels = rows_of(self.geometry)
@@ -188,8 +194,8 @@ class PolyphaseLayout:
                 break
             below, above = 0.0, 0.0
             for device in row.devices:
-                parameters = getattr(row, "parameters_by_column", {}).get(device.column, row.parameters)
-                low, high, _ = self.device_extent(row, parameters)
+                parameters = row.parameters_of(device.column)
+                low, high = self.device_extent(row, parameters)
                 below, above = min(below, low), max(above, high)
             row.top = y
             row.origin = y - above
@@ -201,14 +207,13 @@ class PolyphaseLayout:
         # Place devices and connect their terminals to the channel above and below
         self.channel_y = channel_y
         for index, row in enumerate(rows):
-            upper, lower = channel_y[index], channel_y[index + 1]
             for device in row.devices:
-                parameters = getattr(row, "parameters_by_column", {}).get(device.column, row.parameters)
+                parameters = row.parameters_of(device.column)
                 x = column_x(device.column)
                 if row.kind == "rppd":
-                    self.place_resistor(x, row.origin, parameters, upper, lower, device, index)
+                    self.place_resistor(x, row.origin, parameters, device, index)
                 else:
-                    self.place_capacitor(x, row.origin, parameters, row.top_plate_up, upper, lower, device, index)
+                    self.place_capacitor(x, row.origin, parameters, row.top_plate_up, device, index)
 
         # Draw tracks, spines and the coupling capacitors
         self.draw_tracks()
@@ -233,7 +238,7 @@ class PolyphaseLayout:
             raise SystemExit(f"layout: net {net} has no track in channel {channel}")
         return net
 
-    def place_resistor(self, x, origin, parameters, upper, lower, device, index):
+    def place_resistor(self, x, origin, parameters, device, index):
         d = self.drawing
         width = float(parameters["w"][:-1])
         length = float(parameters["l"][:-1])
@@ -248,7 +253,7 @@ class PolyphaseLayout:
             track = self.track_for(channel, net, from_above)
             self.stub(channel, track, x, y_terminal, "Metal3", ("Metal3", "Metal4"))
 
-    def place_capacitor(self, x, origin, parameters, top_plate_up, upper, lower, device, index):
+    def place_capacitor(self, x, origin, parameters, top_plate_up, device, index):
         d = self.drawing
         side = float(parameters["w"][:-1])
         cell = self.kit("cmim", parameters)
