@@ -2,10 +2,11 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from vilma import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "polyphase_ac.sp"
@@ -30,8 +31,6 @@ RESISTANCE_OHM = 1 / TRANSCONDUCTANCE_S
 
 # Set a parallel R and L to lead by 80 degrees at 5.5 GHz
 WRAP_INDUCTANCE_H = RESISTANCE_OHM * math.tan(math.radians(10)) / OMEGA
-
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def db(ratio: float) -> float:
@@ -73,21 +72,11 @@ def stub(in_phase_gain: float, quadrature_gain: float, element: str, ports: list
 def run_bench(tmp_path: Path, subcircuit: str) -> tuple[dict, str]:
     """Run the whole bench with a stub filter and return its figures and output."""
     # Put the stub ahead of the bench, which ends the deck with .end
-    deck = tmp_path / "polyphase_ac.sp"
-    deck.write_text("* Polyphase bench with an ideal stub filter\n" + subcircuit + BENCH.read_text())
-    print(f"bench: running ngspice on {deck}")
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60,
-    )
-    output = result.stdout + result.stderr
-    (tmp_path / "ngspice.log").write_text(output)
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    deck = "* Polyphase bench with an ideal stub filter\n" + subcircuit + BENCH.read_text()
+    print(f"bench: running ngspice in {tmp_path}")
+    figures = simulate.run(deck, tmp_path, timeout=60)
     print(f"bench: {figures}")
-    return figures, output
+    return figures, (tmp_path / "run.out").read_text()
 
 
 def expect(figures: dict, output: str, loss_db: float, amplitude_db: float, phase_deg: float):
@@ -142,10 +131,10 @@ def test_loss_follows_a_smaller_quadrature_output(tmp_path):
 
 
 def test_missing_port_gives_no_figures(tmp_path):
-    figures, output = run_bench(tmp_path, stub(0.25, 0.25, "inductor", ports=[port for port in PORTS if port != "q_n"]))
-    # Expect ngspice to have run and to have refused the deck
-    assert "error" in output.lower(), output
-    assert "loss_db" not in figures, output
+    # Expect ngspice to refuse the deck before any figure
+    with pytest.raises(simulate.SimulationError, match="failed"):
+        run_bench(tmp_path, stub(0.25, 0.25, "inductor", ports=[port for port in PORTS if port != "q_n"]))
+    output = (tmp_path / "run.out").read_text()
     assert not any(line.lstrip().startswith("loss_db") for line in output.splitlines()), output
 
 
