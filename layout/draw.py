@@ -33,6 +33,8 @@ CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", 
 # Via rules: cut size, cut space, and pad size used here
 CUT_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 CUT_SPACE = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42}
+# Cut space in an array of more than 3 rows and 3 columns (V1.b1, Vn.b1)
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 PAD = 0.8
 GRID = 0.005
 
@@ -134,9 +136,43 @@ class Drawing:
         half = size / 2
         self.box(metal, x - half, y - half, x + half, y + half, datatype=2)
 
-    def place(self, cell: db.Cell, x: float, y: float):
-        """Place a cell with its origin at a point."""
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+    def place(self, cell: db.Cell, x: float, y: float, mirrored: bool = False):
+        """Place a cell with its origin at a point, mirrored about its x axis if asked."""
+        shift = db.DVector(snap(x), snap(y))
+        transformation = db.DTrans(db.DTrans.M0, shift) if mirrored else db.DTrans(shift)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), transformation))
+
+    def cut_fill(self, cut: str, left: float, bottom: float, right: float, top: float, margin: float = 0.06):
+        """Fill a rectangle with as many via cuts as fit inside a margin."""
+        size = CUT_SIZE[cut]
+        if right - left < size + 2 * margin or top - bottom < size + 2 * margin:
+            raise ValueError(f"no {cut} cut fits in {right - left:.3f} x {top - bottom:.3f} um")
+
+        def count(span, pitch):
+            return int((span - 2 * margin - size) / pitch + 1e-6) + 1
+
+        pitch = size + CUT_SPACE[cut]
+        columns, rows = count(right - left, pitch), count(top - bottom, pitch)
+        # Space the cuts wider in a large array
+        if columns > 3 and rows > 3 and cut in ARRAY_SPACE:
+            pitch = size + ARRAY_SPACE[cut]
+            columns, rows = count(right - left, pitch), count(top - bottom, pitch)
+        x, y = snap((left + right) / 2), snap((bottom + top) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                cx = x + (column - (columns - 1) / 2) * pitch
+                cy = y + (row - (rows - 1) / 2) * pitch
+                self.box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def via_fill(self, left: float, bottom: float, right: float, top: float, bottom_metal: str, top_metal: str):
+        """Draw a via stack of one rectangle on every metal from Metal1 to Metal5, filled with cuts."""
+        first, last = METALS.index(bottom_metal), METALS.index(top_metal)
+        if last > METALS.index("Metal5"):
+            raise ValueError("via_fill stops at Metal5; TopVia1 needs its own pads")
+        for metal in METALS[first:last + 1]:
+            self.box(metal, left, bottom, right, top)
+        for metal in METALS[first:last]:
+            self.cut_fill(CUTS[metal], left, bottom, right, top)
 
     def kit_cell(self, name: str, parameters: dict) -> db.Cell:
         """Return a variant of an SG13_dev PCell."""
