@@ -8,7 +8,7 @@ HDL21_PY := $(HDL21_VENV)/bin/python
 SPEC ?= specs/c_band.toml
 LIMITS := signoff/vector_modulator.limits.toml
 
-.PHONY: all venv sizing netlists update-netlists layouts test signoff clean
+.PHONY: all venv sizing netlists update-netlists layouts check-layouts test signoff clean
 
 all: sizing netlists layouts
 
@@ -28,26 +28,44 @@ $(HDL21_VENV)/.done: generators/requirements.txt
 	touch $@
 
 # Size every cell and print its budgets per corner
-sizing: build/sizing/polyphase.json
+sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json
 
-build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
-	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --output $@
+build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga_input.json vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
+	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --vga-input netlist/gilbert_vga_input.json --output $@
 
-# Generate the schematic netlists; sign-off compares them with the committed ones
-netlists: build/netlist/polyphase.spice
+build/sizing/gilbert_vga.json: build/sizing/polyphase.json vilma/sizing/vga.py vilma/simulate.py
+	$(PY) -m vilma.sizing.vga --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --output $@
 
-build/netlist/polyphase.spice: $(HDL21_VENV)/.done build/sizing/polyphase.json generators/polyphase.py
+# Generate the schematic netlists and the VGA's input admittance; sign-off compares them with the committed ones
+netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json
+
+build/netlist/polyphase.spice: $(HDL21_VENV)/.done build/sizing/polyphase.json generators/polyphase.py generators/netlisting.py
 	$(HDL21_PY) generators/polyphase.py --record build/sizing/polyphase.json --output $@
+
+build/netlist/gilbert_vga.spice: $(HDL21_VENV)/.done build/sizing/gilbert_vga.json generators/gilbert_vga.py generators/netlisting.py
+	$(HDL21_PY) generators/gilbert_vga.py --record build/sizing/gilbert_vga.json --output $@
+
+build/netlist/gilbert_vga_input.json: build/netlist/gilbert_vga.spice build/sizing/gilbert_vga.json vilma/sizing/vga_input.py vilma/simulate.py
+	$(PY) -m vilma.sizing.vga_input --netlist build/netlist/gilbert_vga.spice --record build/sizing/gilbert_vga.json --output $@
 
 # Copy the generated netlists over the committed ones
 update-netlists: netlists
 	cp build/netlist/polyphase.spice netlist/polyphase.spice
+	cp build/netlist/gilbert_vga.spice netlist/gilbert_vga.spice
+	cp build/netlist/gilbert_vga_input.json netlist/gilbert_vga_input.json
 
 # Draw the layouts
-layouts: build/gds/polyphase.gds
+layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds
 
 build/gds/polyphase.gds: $(VENV)/.done build/sizing/polyphase.json layout/polyphase.py layout/draw.py
 	$(PY) layout/polyphase.py --record build/sizing/polyphase.json --output $@
+
+build/gds/gilbert_vga.gds: $(VENV)/.done build/sizing/gilbert_vga.json layout/gilbert_vga.py layout/draw.py
+	$(PY) layout/gilbert_vga.py --record build/sizing/gilbert_vga.json --output $@
+
+# Check the substrate rings that the sizing records place
+check-layouts: layouts
+	$(PY) layout/check.py --gds build/gds/gilbert_vga.gds --record build/sizing/gilbert_vga.json
 
 # Run the tests
 test: $(VENV)/.done $(HDL21_VENV)/.done

@@ -13,15 +13,15 @@ Vbias vb 0 dc {vdd-1.6}
 * Filter under test
 Xdut rfin_p rfin_n vb i_p i_n q_p q_n 0 polyphase
 
-* Estimated VGA input per output node, resistive part to the bias node
-Rload_ip i_p vb 20k
-Rload_in i_n vb 20k
-Rload_qp q_p vb 20k
-Rload_qn q_n vb 20k
-Cload_ip i_p 0 60f
-Cload_in i_n 0 60f
-Cload_qp q_p 0 60f
-Cload_qn q_n 0 60f
+* One VGA input per output node at tt (netlist/gilbert_vga_input.json), resistive part to the bias node
+Rload_ip i_p vb 6.71k
+Rload_in i_n vb 6.71k
+Rload_qp q_p vb 6.71k
+Rload_qn q_n vb 6.71k
+Cload_ip i_p 0 63.3f
+Cload_in i_n 0 63.3f
+Cload_qp q_p 0 63.3f
+Cload_qn q_n 0 63.3f
 
 .control
 ac lin 21 5g 6g

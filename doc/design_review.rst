@@ -1,7 +1,7 @@
 Design review
 =============
 
-The vector-modulator plan was reviewed once before any design work, and a second review read the plan and the specification again. This page keeps the result of both. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cell is not built yet says so, and its rule stands in the description of that cell's open item in ``signoff/pending``.
+The vector-modulator plan was reviewed once before any design work, a second review read the plan and the specification again, and a third worked cases through the change to magnitude by current steering. This page keeps the result of all three. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cell is not built yet says so, and its rule stands in the description of that cell's open item in ``signoff/pending``.
 
 First review
 ------------
@@ -18,23 +18,23 @@ First review
    * - 1
      - The VGA gain cannot make up a 9 dB polyphase loss once the kit's emitter resistance and the 50 ohm port are counted, so S21 falls below 0 dB.
      - high
-     - Two-stage polyphase filter near 200 ohm with a loss budget of 5 dB, sized by code at every corner. The VGA gain formula with the kit's emitter resistance comes with the Gilbert-cell VGA, which is not built yet.
-     - ``tests/test_sizing_polyphase.py`` and the ``polyphase_loss`` row on the extracted filter at every corner. The gain side waits for the Gilbert-cell VGA.
+     - Two-stage polyphase filter near 200 ohm with a loss budget of 5 dB, sized by code at every corner. The VGA sizing computes the gain with the kit's emitter resistance, the high-injection knee and the 50 ohm port, and holds S21 at r = 0.9 to 0.5 dB plus a margin at every corner.
+     - ``tests/test_sizing_polyphase.py``, ``tests/test_sizing_vga.py`` (gain against the VGA schematic in ngspice), and the ``polyphase_loss`` and ``gilbert_vga_s21`` rows on the extracted cells at every corner.
    * - 2
      - The IIP3 budget holds only when the polyphase loss sits at its ceiling.
      - high
-     - The VGA sizing will enforce the linearity window against the polyphase loss that ``vilma.sizing.polyphase`` writes. Not built yet.
-     - Waits for the Gilbert-cell VGA sizing and the iip3 bench.
+     - The VGA sizing takes the filter's loss under the VGA's own input admittance at every corner, and picks the degeneration that leaves the larger of the two least margins of S21 and IIP3.
+     - ``tests/test_sizing_vga.py`` (the intercept formula against a two-tone run) and the ``gilbert_vga_s21`` and ``gilbert_vga_iip3`` rows. The top-level iip3 bench is not written yet.
    * - 3
      - npn13G2 area mismatch with quad steering gives a predicted 90th percentile of 9.9 degrees.
      - high
-     - Magnitude by tail current, sign by the quad. Not built yet.
-     - Waits for the VGA matching step and the Monte Carlo rows.
+     - First magnitude by tail current. The third review replaced it with current steering above a constant-current pair, where zero weight dumps all current, and the sizing repeats the steering devices until its predicted 90th percentile fits 60 % of the 2.5 degree budget.
+     - ``tests/test_sizing_vga.py`` (phase errors of known mismatches by hand). The Monte Carlo rows wait for the sp bench.
    * - 4
      - A 10 ns two-tone record leaks the tones into the third-order bins and reads IIP3 about 8 dB low.
      - high
-     - A 20 ns record with every line on an FFT bin. Not built yet.
-     - Waits for the iip3 bench and its post-script test.
+     - A 20 ns record with every line on an FFT bin, read by ``benches/iip3_post.py``, which refuses a record whose products are not clear of its floor or not third order.
+     - ``tests/test_iip3_post.py`` (known cubics against the closed form, in Python and in ngspice) and ``tests/test_bench_gilbert_vga.py`` (the VGA's two-tone bench through a known cubic).
    * - 5
      - A planted spec fault is calibrated away by a refitted table, and a three-stage filter hides a doubled resistor.
      - high
@@ -43,13 +43,13 @@ First review
    * - 6
      - Tail headroom falls to 0.19 V at slow and cold, where the tail enters triode.
      - high
-     - Tail headroom of at least 0.76 V at nominal, with split tails. Not built yet.
-     - Waits for the Gilbert-cell VGA and the vce bench.
+     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The tails themselves come with the bias cell.
+     - The ``gilbert_vga_tail_headroom`` row at every corner, with ideal tails referred to rppd.
    * - 7
      - A predistortion diode at full weight lets the lower-pair VCE rise to 1.5 V.
      - medium
-     - Predistortion removed. Not built yet.
-     - Waits for the vce bench at the extreme weights.
+     - Predistortion removed.
+     - The ``gilbert_vga_vce`` row at full and zero steering.
    * - 8
      - The supply current reaches 16.4 mA at fast and hot with rppd-referred PTAT tails.
      - medium
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-The second review worked from the plan alone and simulated nothing. None of its three cases can be simulated yet, because each lies in a cell or view that is not built. Each rule now stands in the description of its open item.
+The second review worked from the plan alone and simulated nothing. Its first case is now built into the Gilbert-cell VGA. The other two lie in views that are not built, and their rules stand in the descriptions of their open items.
 
 .. list-table::
    :header-rows: 1
@@ -83,15 +83,55 @@ The second review worked from the plan alone and simulated nothing. None of its 
    * - 1
      - The dump pair, tied straight to a load tap, sees about 1.9 V across collector and emitter, and its current bypasses the loads, so the output common mode moves with the state.
      - high
-     - The dump collectors go to the outputs through two matched npn13G2 cascodes biased like the quad. The load has no centre tap. Not built yet.
-     - Open item ``vilma:unbuilt:layout:gilbert_vga``. The vce bench and the output DC row of the Gilbert-cell VGA will cover it.
+     - The dump collectors are joined and feed both outputs through matched npn13G2 cascodes, repeated instances per output. The load has no centre tap.
+     - ``tests/test_generator_gilbert_vga.py`` (connections) and the ``gilbert_vga_vce`` and ``gilbert_vga_vce_mc`` rows at full and zero steering.
    * - 2
      - IIP3 is measured in an undefined state, and the 45-degree states, where both pairs run at reduced current, are more than 1 dB worse than state 0.
      - high
-     - The iip3 bench runs state 2 of the maximum-gain table, and the linearity sizing uses that state's weights. Not built yet.
-     - Open item ``vilma:unbuilt:bench:iip3``.
+     - The VGA's two-tone bench runs state 2 of the maximum-gain table, each path at the signal share 0.636 through a translinear replica. With magnitude by steering the lower pairs carry their full current in every state. The top-level iip3 bench is not written yet.
+     - The ``gilbert_vga_iip3`` row. Open item ``vilma:unbuilt:bench:iip3``.
    * - 3
      - The behavioural model is compared in one state only, which hides a reversed quadrant bit.
      - medium
      - The model's complex S21 is compared with the sp bench in all 16 states, driven from the committed table. Not built yet.
      - Open item ``vilma:unbuilt:view:veriloga``.
+
+Review of the change to magnitude by current steering
+-----------------------------------------------------
+
+A corner probe showed that magnitude by tail current could not hold S21 and IIP3 together, and the plan moved to current steering above a constant-current lower pair, with bleed sources at the outputs. A third review worked cases through the changed plan with small decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With most of the output DC from the bleed, each per cent of path current moves the output by 36 mV, and tail and cascode mismatch push the quad VCE over 1.5 V.
+     - high
+     - A common-mode loop trims the bleed. The VGA sizing adds three sigma of output offset from its steering and cascode mismatch to the output devices' VCE, and repeats the cascodes until every corner stays under 1.45 V. The loop comes with the bias cell; the benches hold the common mode with an ideal loop that leaves differential offsets.
+     - ``tests/test_sizing_vga.py`` (offset by hand) and the ``gilbert_vga_vce_mc`` row over 30 mismatch samples.
+   * - 2
+     - A sg13_hv_pmos bleed that stays saturated adds 0.19 pF and 3 mS per side and takes about 1.5 dB of S21.
+     - high
+     - The VGA sizing and benches load each output with the plan's sg13_lv_pmos figures, 1.13 mS and 0.115 pF. The bleed device is sized with the bias cell, which is not built yet.
+     - The ``gilbert_vga_s21`` row. The ngspice check of the bleed device waits for the bias cell.
+   * - 3
+     - Rppd at res bcs is 234 ohm against 260 ohm, so currents rise by 11 %, and the supply budget divided by 1.1 is too loose.
+     - medium
+     - The VGA sizing refers every current to a temperature-flat voltage across rppd at each corner's sheet and temperature, and the benches mirror their tails from a kit rppd in the same way.
+     - ``tests/test_sizing_vga.py`` (reference current by hand). The supply row waits for the bias cell.
+   * - 4
+     - The steering law moves with temperature and the hbt corner, so one committed table errs by 4 degrees at fs_split.
+     - medium
+     - A translinear replica at the quad's current density sets the magnitude. The VGA's two-tone bench already sets its state this way; the converter itself comes with the control cell.
+     - ``tests/test_sizing_vga.py`` (signal share against DC share). The control-cell rows wait for that cell.
+   * - 5
+     - A ring check that looks only around quads passes a deleted lower-pair or cascode ring.
+     - medium
+     - ``layout/check.py`` matches every ring that the sizing record places, by its transistor count, and refuses an outer ring standing in for a deleted inner one.
+     - ``tests/test_check.py`` (each kind of ring deleted on a copy) and the planted fault ``guard_ring_deleted``.

@@ -3,6 +3,8 @@
 import cmath
 import json
 import math
+import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,7 @@ from vilma.spec import load_spec
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vector_modulator.limits.toml"
 SPEC = ROOT / "specs" / "c_band.toml"
+VGA_INPUT = ROOT / "netlist" / "gilbert_vga_input.json"
 FREQUENCY = 5.5e9
 
 
@@ -31,12 +34,12 @@ def corners():
 @pytest.fixture(scope="module")
 def geometry(spec, corners):
     print("sizing: choosing the filter for the default specification")
-    load = pp.Load(source_ohm=spec.port_impedance_ohm / 2)
+    load = pp.vga_load(VGA_INPUT, spec.port_impedance_ohm / 2)
     return pp.draw(pp.choose(spec, corners, load), corners[0])
 
 
 def ideal_load():
-    return pp.Load(source_ohm=1e-9, load_capacitance_f=0.0, load_resistance_ohm=1e18, node_capacitance_f=0.0)
+    return pp.Load(source_ohm=1e-9, load_capacitance_f=0.0, load_resistance_ohm=1e18, node_capacitance_f=0.0, branch_wiring_ohm=0.0)
 
 
 def sequence_outputs(values: pp.Values, frequency: float) -> tuple[complex, complex]:
@@ -82,7 +85,7 @@ def test_resistive_divider_by_hand():
     # No capacitance: each side sees two paths of R1 + R2 + RL behind 50 ohm
     r1, r2, rl = 200.0, 300.0, 1000.0
     values = pp.Values(resistance_ohm=(r1, r2), capacitance_f=(0.0, 0.0), coupling_f=1.0, bias_ohm=1e18)
-    load = pp.Load(source_ohm=50.0, load_capacitance_f=0.0, load_resistance_ohm=rl, node_capacitance_f=0.0)
+    load = pp.Load(source_ohm=50.0, load_capacitance_f=0.0, load_resistance_ohm=rl, node_capacitance_f=0.0, branch_wiring_ohm=0.0)
     in_phase, quadrature = pp.solve(values, load, np.array([FREQUENCY]))
     branch = (r1 + r2 + rl) / 2
     node = 0.5 * branch / (50.0 + branch)
@@ -140,14 +143,14 @@ def test_design_just_past_the_loss_budget_is_a_miss(spec, corners, geometry):
     low, high = 0.0, 200e-15
     for _ in range(40):
         middle = (low + high) / 2
-        results = pp.evaluate(geometry, corners, pp.Load(node_capacitance_f=middle), spec)
+        results = pp.evaluate(geometry, corners, replace(pp.vga_load(VGA_INPUT, 50.0), node_capacitance_f=middle), spec)
         if max(result.loss_db for result in results) > pp.LOSS_BUDGET_DB:
             high = middle
         else:
             low = middle
     print(f"sizing: loss reaches {pp.LOSS_BUDGET_DB} dB at {high * 1e15:.2f} fF per node")
-    past = pp.evaluate(geometry, corners, pp.Load(node_capacitance_f=high * 1.01), spec)
-    inside = pp.evaluate(geometry, corners, pp.Load(node_capacitance_f=low * 0.99), spec)
+    past = pp.evaluate(geometry, corners, replace(pp.vga_load(VGA_INPUT, 50.0), node_capacitance_f=high * 1.01), spec)
+    inside = pp.evaluate(geometry, corners, replace(pp.vga_load(VGA_INPUT, 50.0), node_capacitance_f=low * 0.99), spec)
     assert any("loss" in miss for result in past for miss in result.misses())
     assert "MISS: loss" in pp.table(past)
     assert all(not result.misses() for result in inside)
@@ -171,7 +174,7 @@ def test_rc_spread_by_hand(corners):
 
 
 def test_default_design_meets_budgets(spec, corners, geometry):
-    results = pp.evaluate(geometry, corners, pp.Load(), spec)
+    results = pp.evaluate(geometry, corners, pp.vga_load(VGA_INPUT, 50.0), spec)
     print(pp.table(results))
     assert [result.corner for result in results] == ["tt", "slow_cold", "fast_hot", "sf_split", "fs_split"]
     assert all(not result.misses() for result in results)
@@ -184,8 +187,8 @@ def test_sizing_against_schematic_in_ngspice(tmp_path, spec, corners, geometry):
     deck = "* sizing check\n" + simulate.model_lines() + f"\n.include {netlist}\n" + bench
     print("ngspice: schematic at tt")
     simulated = simulate.run(deck, tmp_path)
-    # Hold the sizing to the bench's load with no wiring capacitance, as in the schematic
-    bench_load = pp.Load(source_ohm=50.0, load_capacitance_f=60e-15, load_resistance_ohm=20e3, node_capacitance_f=0.0)
+    # Hold the sizing to the bench's load with no wiring, as in the schematic
+    bench_load = pp.Load(source_ohm=50.0, load_capacitance_f=63.3e-15, load_resistance_ohm=6.71e3, node_capacitance_f=0.0, branch_wiring_ohm=0.0)
     predicted = pp.evaluate(geometry, corners[:1], bench_load, spec)[0]
     print(f"sizing {predicted}, ngspice {simulated}")
     assert predicted.loss_db == pytest.approx(simulated["loss_db"], abs=0.15)
@@ -211,3 +214,52 @@ def test_main_writes_the_record(tmp_path):
     assert record["generator"] == "vilma.sizing.polyphase"
     assert record["misses"] == []
     assert len(record["corners"]) == 5
+
+
+# Take the VGA's input from the figure that an ngspice run of the cell wrote
+def test_vga_load_reads_the_committed_figure():
+    figure = json.loads(VGA_INPUT.read_text())
+    load = pp.vga_load(VGA_INPUT, 50.0)
+    assert (load.load_resistance_ohm, load.load_capacitance_f) == (figure["resistance_ohm"], figure["capacitance_f"])
+    # Hold the bench's loads to the same figure
+    bench = (ROOT / "benches" / "polyphase_ac.sp").read_text()
+    resistors = re.findall(r"^Rload_\w+ \S+ vb (\S+)k$", bench, re.M)
+    capacitors = re.findall(r"^Cload_\w+ \S+ 0 (\S+)f$", bench, re.M)
+    assert len(resistors) == 4 and all(float(value) * 1e3 == pytest.approx(figure["resistance_ohm"]) for value in resistors)
+    assert len(capacitors) == 4 and all(float(value) * 1e-15 == pytest.approx(figure["capacitance_f"]) for value in capacitors)
+
+
+@pytest.mark.parametrize(
+    "content, says",
+    [
+        (None, "No such file"),
+        ("{not json", "Expecting"),
+        (json.dumps({"generator": "someone else", "resistance_ohm": 1e3, "capacitance_f": 1e-15}), "vilma.sizing.vga_input"),
+        (json.dumps({"generator": "vilma.sizing.vga_input", "resistance_ohm": -1e3, "capacitance_f": 1e-15}), "passive"),
+        (json.dumps({"generator": "vilma.sizing.vga_input", "capacitance_f": 1e-15}), "resistance_ohm"),
+    ],
+)
+def test_garbled_vga_figure_fails(tmp_path, content, says):
+    path = tmp_path / "input.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises((OSError, ValueError, KeyError)) as error:
+        pp.vga_load(path, 50.0)
+    assert says in str(error.value)
+
+
+def test_main_fails_without_the_vga_figure(tmp_path, capsys):
+    output = tmp_path / "record.json"
+    assert pp.main(["--vga-input", str(tmp_path / "absent.json"), "--output", str(output)]) == 2
+    assert not output.exists()
+
+
+# Draw each branch short by its wiring
+def test_draw_takes_the_wiring_off_each_branch(corners):
+    choice = pp.Choice(stage_resistance_ohm=(200.0, 250.0), pole_hz=(4.4e9, 6.6e9), coupling_f=3e-12)
+    plain = pp.draw(choice, corners[0], 0.0)
+    short = pp.draw(choice, corners[0], 8.0)
+    for stage, target in enumerate(choice.stage_resistance_ohm):
+        drawn = kit.rppd_resistance(2e-6, short.resistor_length_um[stage] * 1e-6, 260.0, 27.0) / choice.units_per_branch
+        assert drawn + 8.0 == pytest.approx(target, abs=0.3)
+        assert short.resistor_length_um[stage] < plain.resistor_length_um[stage]

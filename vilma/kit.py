@@ -20,6 +20,21 @@ RPPD_HEAD_TC1 = -950e-6
 CMIM_PERIMETER_F_PER_UM = 40e-18
 CMIM_SERIES_OHM = 0.055
 
+# npn13G2 VBIC constants for Nx = 4 (sg13g2_hbt_mod.lib, model npn13G2_NX_vbic);
+# the model scales currents with Nx/4 and resistances with 4/Nx
+NPN_SATURATION_A = 4.81e-17
+NPN_EMISSION = 1.018
+NPN_KNEE_A = 0.009
+NPN_EMITTER_OHM = 7.13
+NPN_EMITTER_TEMPERATURE_EXPONENT = -0.42
+NPN_SATURATION_TEMPERATURE_EXPONENT = 2.30
+NPN_ACTIVATION_EV = 1.056
+NPN_THERMAL_OHM = 3.26e3
+NPN_THERMAL_EXPONENT = 0.9
+
+# Corner factors of cornerHBT.lib that the sizing reads
+HBT_FACTORS = ("vbic_is", "vbic_re", "vbic_rbx", "vbic_ibei")
+
 
 class KitError(ValueError):
     """A kit file is missing or cannot be read."""
@@ -104,6 +119,16 @@ def passive_values(res: str, cap: str, directory: Path | None = None) -> tuple[f
     sheet = _parameter(res_sections[res_key], "rsh_rppd", f"cornerRES.lib {res_key}")
     area = _parameter(cap_sections[cap_key], "cap_carea", f"cornerCAP.lib {cap_key}")
     return sheet, area
+
+
+def hbt_factors(hbt: str, directory: Path | None = None) -> dict[str, float]:
+    """Return the VBIC corner factors of an hbt corner."""
+    directory = directory or models_dir()
+    sections = _library_sections(directory / "cornerHBT.lib")
+    key = f"hbt_{hbt}".lower()
+    if key not in sections:
+        raise KitError(f"hbt corner {hbt} not in cornerHBT.lib")
+    return {name: _parameter(sections[key], name, f"cornerHBT.lib {key}") for name in HBT_FACTORS}
 
 
 def load_corners(limits_path: Path) -> list[Corner]:

@@ -4,7 +4,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -36,13 +36,14 @@ class Load:
     """What the filter sees around it, per side or per output node."""
 
     source_ohm: float = 50.0
-    # Estimated VGA input per output node: two npn13G2 bases at 2.5 mA in all,
-    # from an ngspice run of one Nx=4 device at tt with its emitter grounded.
+    # One input of the Gilbert-cell VGA; main() takes it from netlist/gilbert_vga_input.json
     load_capacitance_f: float = 60e-15
     load_resistance_ohm: float = 20e3
-    # Wiring and plate capacitance per filter node, the mean to gnd that Magic
-    # extracts from the drawn cell; it moves the loss by about 1.4 dB
-    node_capacitance_f: float = 25e-15
+    # Wiring and plate capacitance per filter node, and wiring in series with each branch
+    # resistor (tracks, vias and the resistor heads' contact bars), which bring the loss and
+    # the slow_cold phase within 0.1 dB and 0.1 degree of Magic's rc extraction of the drawn cell
+    node_capacitance_f: float = 28e-15
+    branch_wiring_ohm: float = 8.0
 
 
 @dataclass(frozen=True)
@@ -126,7 +127,7 @@ def solve(values: Values, load: Load, frequencies_hz: np.ndarray) -> tuple[np.nd
     inputs = [2, 2, 3, 3]
     for stage in range(2):
         outputs = [4 + 4 * stage + k for k in range(4)]
-        conductance = 1.0 / values.resistance_ohm[stage]
+        conductance = 1.0 / (values.resistance_ohm[stage] + load.branch_wiring_ohm)
         susceptance = 1j * omega * values.capacitance_f[stage]
         for k in range(4):
             admit(inputs[k], outputs[k], conductance)
@@ -196,11 +197,22 @@ class Choice:
     bias_width_m: float = 1e-6
 
 
-def draw(choice: Choice, typical: kit.PassiveCorner) -> Geometry:
-    """Turn target values into drawn sizes on the layout grid."""
+def vga_load(path: Path, source_ohm: float) -> Load:
+    """Return the filter's surroundings with the VGA input that an ngspice run of the cell wrote."""
+    figure = json.loads(Path(path).read_text())
+    if figure.get("generator") != "vilma.sizing.vga_input":
+        raise ValueError(f"{path} was not written by vilma.sizing.vga_input")
+    resistance, capacitance = float(figure["resistance_ohm"]), float(figure["capacitance_f"])
+    if not (resistance > 0 and capacitance > 0):
+        raise ValueError(f"{path}: the VGA input {resistance} ohm, {capacitance} F is not a passive load")
+    return Load(source_ohm=source_ohm, load_capacitance_f=capacitance, load_resistance_ohm=resistance)
+
+
+def draw(choice: Choice, typical: kit.PassiveCorner, wiring_ohm: float = Load().branch_wiring_ohm) -> Geometry:
+    """Turn target values into drawn sizes on the layout grid, each branch short by its wiring."""
     units = choice.units_per_branch
     lengths = tuple(
-        snap(kit.rppd_length(units * resistance, choice.resistor_width_m, typical.rppd_sheet_ohm))
+        snap(kit.rppd_length(units * (resistance - wiring_ohm), choice.resistor_width_m, typical.rppd_sheet_ohm))
         for resistance in choice.stage_resistance_ohm
     )
     sides = tuple(
@@ -241,7 +253,7 @@ def choose(spec: Spec, corners: list[kit.PassiveCorner], load: Load) -> Choice:
         for first in range(100, 401, 25):
             for second in range(100, 401, 25):
                 choice = Choice((float(first), float(second)), poles, coupling)
-                results = evaluate(draw(choice, typical), corners, load, spec)
+                results = evaluate(draw(choice, typical, load.branch_wiring_ohm), corners, load, spec)
                 worst_loss = max(result.loss_db for result in results)
                 worst_amplitude = max(abs(result.amplitude_db) for result in results)
                 worst_phase = max(abs(result.phase_deg) for result in results)
@@ -301,6 +313,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Size the polyphase filter and print its figures per corner.")
     parser.add_argument("--spec", default="specs/c_band.toml")
     parser.add_argument("--limits", default="signoff/vector_modulator.limits.toml")
+    parser.add_argument("--vga-input", default="netlist/gilbert_vga_input.json")
     parser.add_argument("--output", default="build/sizing/polyphase.json")
     arguments = parser.parse_args(argv)
 
@@ -308,16 +321,20 @@ def main(argv: list[str] | None = None) -> int:
     try:
         spec = load_spec(arguments.spec)
         corners = kit.passive_corners(Path(arguments.limits))
-    except (SpecError, kit.KitError) as error:
+        load = vga_load(Path(arguments.vga_input), spec.port_impedance_ohm / 2)
+    except (SpecError, kit.KitError, OSError, ValueError, KeyError, TypeError) as error:
         print(f"polyphase sizing: {error}", file=sys.stderr)
         return 2
 
     # Size, draw and evaluate
     print(f"polyphase sizing: {spec.name}, {len(corners)} corners, band {spec.band_low_hz/1e9:.2f} to {spec.band_high_hz/1e9:.2f} GHz")
-    load = Load(source_ohm=spec.port_impedance_ohm / 2)
+    print(
+        f"polyphase sizing: each output loaded by {load.load_resistance_ohm:g} ohm and {load.load_capacitance_f * 1e15:g} fF "
+        f"from {arguments.vga_input}"
+    )
     choice = choose(spec, corners, load)
     typical = next(corner for corner in corners if corner.name == "tt")
-    geometry = draw(choice, typical)
+    geometry = draw(choice, typical, load.branch_wiring_ohm)
     results = evaluate(geometry, corners, load, spec)
     print(
         f"stage resistance {choice.stage_resistance_ohm[0]:.0f} and {choice.stage_resistance_ohm[1]:.0f} ohm, "
