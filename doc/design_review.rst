@@ -29,7 +29,7 @@ First review
      - npn13G2 area mismatch with quad steering gives a predicted 90th percentile of 9.9 degrees.
      - high
      - First magnitude by tail current. The third review replaced it with current steering above a constant-current pair, where zero weight dumps all current, and the sizing repeats the steering devices until its predicted 90th percentile fits 60 % of the 2.5 degree budget.
-     - ``tests/test_sizing_vga.py`` (phase errors of known mismatches by hand). The Monte Carlo rows wait for the sp bench.
+     - ``tests/test_sizing_vga.py`` (phase errors of known mismatches by hand, and the predicted gain sigma of a path against a 30-sample ngspice Monte Carlo of the schematic). The modulator's Monte Carlo rows wait for the sp bench.
    * - 4
      - A 10 ns two-tone record leaks the tones into the third-order bins and reads IIP3 about 8 dB low.
      - high

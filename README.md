@@ -115,6 +115,6 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 
 `.ci/run` installs the system packages, checks the machine's tools, runs `make test`, then `make` and `make check-layouts`, then `signoff run` whole, and prints the open items. It passes with an empty HOME.
 
-A clean clone ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 127 s on 2026-12-22, against a limit of 60 minutes. That run installed both virtual environments, passed 101 tests and ended SIGNOFF OPEN.
+A clean clone ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 309 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 274 tests and ended SIGNOFF OPEN with the figures above.
 
 The findings of the three design reviews are in `doc/design_review.rst`.
