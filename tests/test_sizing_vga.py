@@ -62,7 +62,7 @@ def figures(**changes) -> vga.CornerFigures:
 
 # Read the HBT corner factors from the kit
 def test_hbt_factors_follow_the_kit_corners():
-    assert kit.hbt_factors("typ") == {"vbic_is": 1.0, "vbic_re": 1.0, "vbic_rbx": 1.0, "vbic_ibei": 1.0}
+    assert kit.hbt_factors("typ") == {"vbic_is": 1.0, "vbic_re": 1.0}
     assert kit.hbt_factors("wcs")["vbic_re"] == pytest.approx(1.27)
     assert kit.hbt_factors("bcs")["vbic_is"] == pytest.approx(1.26)
 

@@ -33,7 +33,7 @@ NPN_THERMAL_OHM = 3.26e3
 NPN_THERMAL_EXPONENT = 0.9
 
 # Corner factors of cornerHBT.lib that the sizing reads
-HBT_FACTORS = ("vbic_is", "vbic_re", "vbic_rbx", "vbic_ibei")
+HBT_FACTORS = ("vbic_is", "vbic_re")
 
 
 class KitError(ValueError):

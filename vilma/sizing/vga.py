@@ -77,9 +77,6 @@ BLEED_GATE_LIMIT_V = 0.8
 # Gate drive left to the common-mode loop's trim at every corner
 BLEED_TRIM_V = 0.03
 
-# Load resistor geometry for its corner spread, in um
-LOAD_WIDTH_UM = 2.0
-
 # Base lines that the cell decouples to gnd
 DECOUPLED_LINES = ("quad_p", "quad_n", "dump", "cascode")
 
