@@ -28,7 +28,7 @@ $(HDL21_VENV)/.done: generators/requirements.txt
 	touch $@
 
 # Size every cell and print its budgets per corner
-sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json
+sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json
 
 build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga_input.json vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
 	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --vga-input netlist/gilbert_vga_input.json --output $@
@@ -36,8 +36,11 @@ build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga
 build/sizing/gilbert_vga.json: build/sizing/polyphase.json vilma/sizing/vga.py vilma/simulate.py
 	$(PY) -m vilma.sizing.vga --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --output $@
 
+build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma/simulate.py
+	$(PY) -m vilma.sizing.bias --limits $(LIMITS) --vga build/sizing/gilbert_vga.json --output $@
+
 # Generate the schematic netlists and the VGA's input admittance; sign-off compares them with the committed ones
-netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json
+netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json build/netlist/bias.spice build/netlist/control.spice
 
 build/netlist/polyphase.spice: $(HDL21_VENV)/.done build/sizing/polyphase.json generators/polyphase.py generators/netlisting.py
 	$(HDL21_PY) generators/polyphase.py --record build/sizing/polyphase.json --output $@
@@ -48,20 +51,28 @@ build/netlist/gilbert_vga.spice: $(HDL21_VENV)/.done build/sizing/gilbert_vga.js
 build/netlist/gilbert_vga_input.json: build/netlist/gilbert_vga.spice build/sizing/gilbert_vga.json vilma/sizing/vga_input.py vilma/simulate.py
 	$(PY) -m vilma.sizing.vga_input --netlist build/netlist/gilbert_vga.spice --record build/sizing/gilbert_vga.json --output $@
 
+build/netlist/bias.spice build/netlist/control.spice: build/netlist/%.spice: $(HDL21_VENV)/.done build/sizing/bias.json generators/bias_control.py generators/netlisting.py
+	$(HDL21_PY) generators/bias_control.py --record build/sizing/bias.json --cell $* --output $@
+
 # Copy the generated netlists over the committed ones
 update-netlists: netlists
 	cp build/netlist/polyphase.spice netlist/polyphase.spice
 	cp build/netlist/gilbert_vga.spice netlist/gilbert_vga.spice
 	cp build/netlist/gilbert_vga_input.json netlist/gilbert_vga_input.json
+	cp build/netlist/bias.spice netlist/bias.spice
+	cp build/netlist/control.spice netlist/control.spice
 
 # Draw the layouts
-layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds
+layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds
 
 build/gds/polyphase.gds: $(VENV)/.done build/sizing/polyphase.json layout/polyphase.py layout/draw.py
 	$(PY) layout/polyphase.py --record build/sizing/polyphase.json --output $@
 
 build/gds/gilbert_vga.gds: $(VENV)/.done build/sizing/gilbert_vga.json layout/gilbert_vga.py layout/draw.py
 	$(PY) layout/gilbert_vga.py --record build/sizing/gilbert_vga.json --output $@
+
+build/gds/bias.gds build/gds/control.gds: build/gds/%.gds: $(VENV)/.done build/netlist/%.spice layout/%.json layout/rows.py layout/draw.py
+	$(PY) layout/rows.py --netlist build/netlist/$*.spice --cell $* --plan layout/$*.json --output $@
 
 # Check the substrate rings that the sizing records place
 check-layouts: layouts

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The vector-modulator plan was reviewed once before any design work, a second review read the plan and the specification again, and a third worked cases through the change to magnitude by current steering. This page keeps the result of all three. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cell is not built yet says so, and its rule stands in the description of that cell's open item in ``signoff/pending``.
+The vector-modulator plan was reviewed once before any design work, a second review read the plan and the specification again, and a third worked cases through the change to magnitude by current steering. This page keeps the result of all three. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and its rule stands in the description of that part's open item in ``signoff/pending``.
 
 First review
 ------------
@@ -43,8 +43,8 @@ First review
    * - 6
      - Tail headroom falls to 0.19 V at slow and cold, where the tail enters triode.
      - high
-     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The tails themselves come with the bias cell.
-     - The ``gilbert_vga_tail_headroom`` row at every corner, with ideal tails referred to rppd.
+     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The bias cell draws each tail as one sg13_hv_nmos of W 922 um and L 1 um, mirrored from a diode of the same length on its own ground port, so that the 12 mA of the tails does not lift the reference's ground. The lower-pair base level comes from an npn13G2 follower whose V_BE adds about 65 mV of drift at -40 degrees, which the VGA's row, with an ideal level, does not see.
+     - The ``gilbert_vga_tail_headroom`` row at every corner, with ideal tails referred to rppd. The headroom with the bias cell's tails and base level waits for the top-level vce bench, open item ``vilma:unbuilt:bench:vce``.
    * - 7
      - A predistortion diode at full weight lets the lower-pair VCE rise to 1.5 V.
      - medium
@@ -53,8 +53,8 @@ First review
    * - 8
      - The supply current reaches 16.4 mA at fast and hot with rppd-referred PTAT tails.
      - medium
-     - Temperature-flat tails. Not built yet.
-     - Waits for the bias cell and the supply bench.
+     - Temperature-flat tails from a V_BE plus delta V_BE reference in the bias cell. The bias sizing prints the whole modulator's supply at every corner, with each corner's rppd sheet and temperature, the mirror reference branches and the tails' V_DS: 14.06 mA at tt and at most 15.62 mA at sf_split, from ``make sizing`` on 2026-12-23.
+     - ``tests/test_sizing_bias.py`` (the supply against a hand sum, and the reference over temperature) and the ``bias_reference`` row at every corner. The ``supply_current`` row waits for the top level and its supply bench.
    * - 9
      - With weights bounded to [0, 1], the off path at 90 and 270 degrees can be trimmed only one way.
      - medium
@@ -113,23 +113,23 @@ A corner probe showed that magnitude by tail current could not hold S21 and IIP3
    * - 1
      - With most of the output DC from the bleed, each per cent of path current moves the output by 36 mV, and tail and cascode mismatch push the quad VCE over 1.5 V.
      - high
-     - A common-mode loop trims the bleed. The VGA sizing adds three sigma of output offset from its steering and cascode mismatch to the output devices' VCE, and repeats the cascodes until every corner stays under 1.45 V. The loop comes with the bias cell; the benches hold the common mode with an ideal loop that leaves differential offsets.
-     - ``tests/test_sizing_vga.py`` (offset by hand) and the ``gilbert_vga_vce_mc`` row over 30 mismatch samples.
+     - A common-mode loop trims the bleed. The VGA sizing adds three sigma of output offset from its steering and cascode mismatch to the output devices' VCE, and repeats the cascodes until every corner stays under 1.45 V. The bias cell's loop senses the mean of the outputs through two 10 kOhm rppd, compares it with a level 0.6 V under vcc, and trims a bleed whose nominal current comes from the reference. The VGA benches still hold the common mode with an ideal loop.
+     - ``tests/test_sizing_vga.py`` (offset by hand), the ``gilbert_vga_vce_mc`` row over 30 mismatch samples, and the ``bias_cm_phase_margin`` and ``bias_cm_error`` rows at every corner and in 30 mismatch samples.
    * - 2
      - A sg13_hv_pmos bleed that stays saturated adds 0.19 pF and 3 mS per side and takes about 1.5 dB of S21.
      - high
-     - The VGA sizing and benches load each output with the plan's sg13_lv_pmos figures, 1.13 mS and 0.115 pF. The bleed device is sized with the bias cell, which is not built yet.
-     - The ``gilbert_vga_s21`` row. The ngspice check of the bleed device waits for the bias cell.
+     - The VGA sizing picks an sg13_lv_pmos bleed of W 240 um and L 0.2 um from ngspice runs of the kit model and loads its benches with that device's admittance. The bias cell draws that device, on its own supply port with its own well, and its gate stays within 0.8 V of vcc.
+     - ``tests/test_sizing_vga.py`` (the bleed against an ngspice run of the device), the ``gilbert_vga_s21`` row, and the ``bias_lv_voltage`` row, which reads every sg13_lv device of the extracted bias cell.
    * - 3
      - Rppd at res bcs is 234 ohm against 260 ohm, so currents rise by 11 %, and the supply budget divided by 1.1 is too loose.
      - medium
-     - The VGA sizing refers every current to a temperature-flat voltage across rppd at each corner's sheet and temperature, and the benches mirror their tails from a kit rppd in the same way.
-     - ``tests/test_sizing_vga.py`` (reference current by hand). The supply row waits for the bias cell.
+     - The VGA sizing refers every current to a temperature-flat voltage across rppd at each corner's sheet and temperature, and the benches mirror their tails from a kit rppd in the same way. The bias cell does the same in silicon, and the bias sizing holds the whole modulator to 14.2 mA at tt and 16 mA at every corner with its reference, mirrors and converters counted.
+     - ``tests/test_sizing_vga.py`` (reference current by hand) and ``tests/test_sizing_bias.py`` (the supply per corner and against a hand sum). The ``supply_current`` row waits for the top level.
    * - 4
      - The steering law moves with temperature and the hbt corner, so one committed table errs by 4 degrees at fs_split.
      - medium
-     - A translinear replica at the quad's current density sets the magnitude. The VGA's two-tone bench already sets its state this way; the converter itself comes with the control cell.
-     - ``tests/test_sizing_vga.py`` (signal share against DC share). The control-cell rows wait for that cell.
+     - A translinear replica sets the magnitude. The control cell's replicas run at half the quad's current density, because full density would take 750 uA per path and put the supply over its budget, and an rppd in each replica's emitter makes up the rest of the quad's I times R term at tt. The kit's emitter resistance moves with the hbt corner and the rppd does not, so some of the law's corner shift remains.
+     - ``tests/test_sizing_bias.py`` (deviation by hand) and the ``control_share_deviation``, ``control_share_low``, ``control_share_high`` and ``control_share_step`` rows on the extracted cell at every corner.
    * - 5
      - A ring check that looks only around quads passes a deleted lower-pair or cascode ring.
      - medium

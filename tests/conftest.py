@@ -64,6 +64,29 @@ def vga_netlist(tmp_path_factory, vga_record) -> Path:
 
 
 @pytest.fixture(scope="session")
+def bias_record(tmp_path_factory, vga_record) -> Path:
+    """Write a fresh bias and control sizing record from the fresh VGA record."""
+    path = tmp_path_factory.mktemp("bias_sizing") / "bias.json"
+    result = run_tool([PYTHON, "-m", "vilma.sizing.bias", "--vga", vga_record, "--output", path], timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert path.is_file()
+    return path
+
+
+@pytest.fixture(scope="session")
+def bias_netlists(tmp_path_factory, bias_record) -> dict:
+    """Generate the bias and control netlists from the fresh record."""
+    folder = tmp_path_factory.mktemp("bias_netlist")
+    paths = {}
+    for cell in ("bias", "control"):
+        path = folder / f"{cell}.spice"
+        result = run_tool([HDL21_PYTHON, ROOT / "generators" / "bias_control.py", "--record", bias_record, "--cell", cell, "--output", path])
+        assert result.returncode == 0, result.stderr
+        paths[cell] = path
+    return paths
+
+
+@pytest.fixture(scope="session")
 def netlist_devices(generated_netlist) -> Counter:
     """Count the kit devices of the generated netlist by model."""
     counts = Counter()

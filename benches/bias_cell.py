@@ -1,0 +1,445 @@
+"""Bias cell bench on the cell alone."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import devices
+from vilma import simulate
+
+# Cell and its ports in order, with the bench net on each
+CELL = "bias"
+PORTS = (
+    "vcc", "gnd", "tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n", "out_p", "out_n",
+    "sense_p", "sense_n", "vb", "cascode", "off", "replica", "reference_i", "reference_q", "tail_ground", "bleed_supply",
+)
+TAILS = ("tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n")
+REFERENCES = ("reference_i", "reference_q")
+INSTANCE = "xdut"
+
+# Bench nets with the common-mode loop closed, each sense port on its output
+# The top level joins the tail ground to gnd and the bleed supply to vcc
+CLOSED_NETS = {port: f"bench_{port}" for port in PORTS} | {
+    "gnd": "0", "tail_ground": "0", "bleed_supply": "bench_vcc", "sense_p": "bench_out_p", "sense_n": "bench_out_n",
+}
+
+# The control cell's PMOS diode, which holds each reference port this far under vcc
+REFERENCE_DROP_V = 1.0
+
+# Loads on the cell's other outputs
+VB_LOAD_A = 40e-6
+CASCODE_LOAD_A = 20e-6
+
+# Output port coupling, as in the VGA benches, and the number of VGAs on each output
+COUPLING_F = 5e-12
+VGAS = 2
+
+# Temperature sweep of the reference, in degrees Celsius
+SWEEP_START_C = -40
+SWEEP_STOP_C = 85
+SWEEP_STEP_C = 25
+
+# Supply ramp and the transient that follows it
+RAMP_S = 10e-6
+
+# Off state of the reference core: its mirror gate at vcc and its stack at gnd, held as the
+# transient begins at full supply. A core that starts from the ramp's dv/dt alone stays here
+# without its start-up, so this run shows that the start-up works.
+OFF_STATE = {"ref_gate": "vdd", "ref_stack": "0", "ref_base": "0", "ref_collector": "0"}
+TRANSIENT_STEP_S = 100e-9
+TRANSIENT_STOP_S = 30e-6
+OFF_STATE_STOP_S = 20e-6
+
+SIMULATION_TIMEOUT_S = 600.0
+
+
+class BenchError(ValueError):
+    """An input that cannot give a reading."""
+
+
+@dataclass(frozen=True)
+class Settings:
+    """What sign-off sets for one run."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    seed: str
+
+
+def one_line(text: str) -> str:
+    return " ".join(str(text).split())
+
+
+def read_settings() -> Settings:
+    """Read what sign-off sets for the run."""
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        value = os.environ.get(name, "").strip()
+        if not value:
+            raise BenchError(f"{name} is not set")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names no file: {values[name]}")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is not a positive supply: {vdd}")
+    return Settings(
+        folder=Path(values["SIGNOFF_DIR"]).resolve(),
+        header=Path(values["SIGNOFF_HEADER"]).resolve(),
+        netlist=Path(values["SIGNOFF_NETLIST"]).resolve(),
+        corner=values["SIGNOFF_CORNER"],
+        vdd=vdd,
+        seed=os.environ.get("SIGNOFF_SEED", "").strip(),
+    )
+
+
+def read_json(path: Path) -> dict:
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read the sizing record {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise BenchError(f"the sizing record {path} is not JSON: {error}") from None
+
+
+def number(value, where: str) -> float:
+    """Return a record figure, which must be a finite number."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"{where} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where} is not finite")
+    return value
+
+
+def load_record(bias_path: Path, vga_path: Path) -> dict:
+    """Read the bias and VGA sizing figures that the benches take."""
+    bias, vga = read_json(bias_path), read_json(vga_path)
+    found = {}
+    try:
+        found["levels"] = {
+            key: number(bias["levels"][key], f"levels.{key} of {bias_path}")
+            for key in ("off_v", "target_v", "replica_v", "lower_base_v", "cascode_v", "tail_v")
+        }
+        found["reference_a"] = {
+            corner: number(value, f"reference.current_a.{corner} of {bias_path}")
+            for corner, value in bias["reference"]["current_a"].items()
+        }
+        found["replica_current_a"] = number(bias["replica_current_a"], f"replica_current_a of {bias_path}")
+        found["unit_current_a"] = number(bias["unit_current_a"], f"unit_current_a of {bias_path}")
+    except KeyError as error:
+        raise BenchError(f"the sizing record {bias_path} has no {error.args[0]}; run make sizing") from None
+    except AttributeError:
+        raise BenchError(f"reference.current_a of {bias_path} is not a table of corners") from None
+    try:
+        found["load"] = {
+            key: number(vga["load"][key], f"load.{key} of {vga_path}")
+            for key in ("load_ohm", "node_capacitance_f", "port_ohm")
+        }
+    except KeyError as error:
+        raise BenchError(f"the sizing record {vga_path} has no {error.args[0]}; run make sizing") from None
+    # Refuse sizes that no bench can apply
+    if any(value <= 0 for value in found["load"].values()):
+        raise BenchError(f"the load of {vga_path} holds a figure that is not positive")
+    if any(value <= 0 for value in found["reference_a"].values()):
+        raise BenchError(f"the reference currents of {bias_path} are not all positive")
+    return found
+
+
+def nominal_current(record: dict, corner: str) -> float:
+    """Return the record's reference current at one corner."""
+    if corner not in record["reference_a"]:
+        raise BenchError(f"the sizing record holds no reference current at corner {corner}; it has {', '.join(record['reference_a'])}")
+    return record["reference_a"][corner]
+
+
+def source_value(value: float, ramped: bool = True) -> str:
+    """Return a source value that holds in DC and, if ramped, rises with the supply in a transient."""
+    if not ramped:
+        return f"dc {value!r}"
+    return f"dc {value!r} pwl(0 0 {RAMP_S!r} {value!r})"
+
+
+def surroundings(settings: Settings, record: dict, nets: dict[str, str], ramped: bool = True) -> list[str]:
+    """Return the ideal circuit around the cell, its supply ramping in a transient if asked."""
+    levels, load = record["levels"], record["load"]
+
+    def ramp(value: float) -> str:
+        return source_value(value, ramped)
+
+    vcc = nets["vcc"]
+    lines = [
+        "* Supply, and with it every bench source",
+        f"Vsupply {vcc} 0 {ramp(settings.vdd)}",
+        "",
+        "* Tails into the VGAs' lower-pair emitters",
+    ]
+    lines += [f"V{tail} {nets[tail]} 0 {levels['tail_v']!r}" for tail in TAILS]
+    lines += ["", "* References into the control cell's PMOS diodes, each carrying its reference current"]
+    lines += [f"V{reference} {vcc} {nets[reference]} {REFERENCE_DROP_V!r}" for reference in REFERENCES]
+    lines += [
+        "",
+        "* Loads on the replica, vb and cascode",
+        f"Ireplica {vcc} {nets['replica']} {ramp(2 * record['replica_current_a'])}",
+        f"Ivb {nets['vb']} 0 {ramp(VB_LOAD_A)}",
+        f"Icascode {nets['cascode']} 0 {ramp(CASCODE_LOAD_A)}",
+        "",
+        "* Outputs: load, both VGAs' nodes, the port behind its coupling and the VGAs' current,",
+        "* half of all four tails on each side; each tail source's current is negative as it feeds the cell",
+    ]
+    tails = " + ".join(f"i(V{tail})" for tail in TAILS)
+    for side in ("p", "n"):
+        output = nets[f"out_{side}"]
+        lines += [
+            f"Rload_{side} {vcc} {output} {load['load_ohm']!r}",
+            f"Cnode_{side} {output} 0 {VGAS * load['node_capacitance_f']!r}",
+            f"Ccouple_{side} {output} bench_port_{side} {COUPLING_F!r}",
+            f"Rport_{side} bench_port_{side} 0 {load['port_ohm']!r}",
+            f"Bsink_{side} {output} 0 I = -({tails}) / 2",
+        ]
+    lines += ["", "* Cell under test", f"{INSTANCE} {' '.join(nets[port] for port in PORTS)} {CELL}", ""]
+    return lines
+
+
+def sweep_points() -> list[float]:
+    return list(range(SWEEP_START_C, SWEEP_STOP_C + 1, SWEEP_STEP_C))
+
+
+def deck(settings: Settings, record: dict, mos: list[devices.Mos]) -> str:
+    """Return the bench deck with the temperature sweep, the operating point and the start-up."""
+    lines = [
+        f"* {CELL} cell bench at {settings.corner}",
+        f".include {settings.header}",
+        f".include {settings.netlist}",
+        "",
+        *surroundings(settings, record, CLOSED_NETS),
+        ".control",
+        "* Sweep temperature before the transient: after one, ngspice 45 gives this sweep",
+        "* about 0.8 % under operating points run at the same temperatures",
+        f"dc temp {SWEEP_START_C} {SWEEP_STOP_C} {SWEEP_STEP_C}",
+        "let sweep_points = length(i(Vreference_i))",
+        "print sweep_points",
+    ]
+    for index, _ in enumerate(sweep_points()):
+        lines += [
+            f"let sweep_temperature_{index} = \"temp-sweep\"[{index}]",
+            f"let sweep_current_{index} = i(Vreference_i)[{index}]",
+            f"print sweep_temperature_{index}",
+            f"print sweep_current_{index}",
+        ]
+    lines += [
+        "* Operating point at full supply",
+        "op",
+        "let reference_operating = i(Vreference_i)",
+        "print reference_operating",
+    ]
+    terminal_lines, _ = devices.print_lines(mos, INSTANCE, CLOSED_NETS)
+    lines += terminal_lines
+    lines += [
+        "* Start up from a supply ramp, beginning from the sources' values at time zero.",
+        "* Hold the largest step to the print step: with ngspice's default a mismatch sample's",
+        "* reference transistor stops the transient on the ramp with too small a timestep",
+        f"tran {TRANSIENT_STEP_S!r} {TRANSIENT_STOP_S!r} 0 {TRANSIENT_STEP_S!r}",
+        "let reference_late = i(Vreference_i)[length(time) - 1]",
+        "let startup_time = time[length(time) - 1]",
+        "print reference_late",
+        "print startup_time",
+    ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def off_state_deck(settings: Settings, record: dict) -> str:
+    """Return a deck that starts the transient at full supply with the reference core held off."""
+    held = " ".join(f"v({INSTANCE}.{net})={settings.vdd!r}" if value == "vdd" else f"v({INSTANCE}.{net})={value}" for net, value in OFF_STATE.items())
+    lines = [
+        f"* {CELL} cell start-up from the off state at {settings.corner}",
+        f".include {settings.header}",
+        f".include {settings.netlist}",
+        "",
+        *surroundings(settings, record, CLOSED_NETS, ramped=False),
+        "* Hold the core off at the start of the transient",
+        f".ic {held}",
+        ".control",
+        f"tran {TRANSIENT_STEP_S!r} {OFF_STATE_STOP_S!r} 0 {TRANSIENT_STEP_S!r}",
+        "let reference_off_start = i(Vreference_i)[0]",
+        "let reference_off_late = i(Vreference_i)[length(time) - 1]",
+        "let off_state_time = time[length(time) - 1]",
+        "print reference_off_start",
+        "print reference_off_late",
+        "print off_state_time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def check_off_state_nets(path: Path):
+    """Refuse a netlist whose subcircuit lacks a net that the off state holds."""
+    text = path.read_text(errors="replace").lower()
+    tokens = set(text.split())
+    missing = [net for net in OFF_STATE if net not in tokens]
+    if missing:
+        raise BenchError(f"the netlist {path} has no net {', '.join(missing)} to hold the reference core off")
+
+
+def reading(printed: dict, name: str) -> float:
+    """Return one printed value, which must be finite."""
+    if name not in printed:
+        raise simulate.SimulationError(f"the bench printed no {name}")
+    value = printed[name]
+    if not math.isfinite(value):
+        raise simulate.SimulationError(f"the bench printed {name} = {value}")
+    return value
+
+
+def reference_error(currents: list[float], nominal: float) -> tuple[float, int]:
+    """Return the largest deviation from the nominal current in percent, and its point."""
+    if not currents:
+        raise simulate.SimulationError("the temperature sweep gave no point")
+    errors = [abs(current / nominal - 1) for current in currents]
+    index = max(range(len(errors)), key=errors.__getitem__)
+    return 100 * errors[index], index
+
+
+def startup_ratio(late: float, operating: float) -> float:
+    """Return the reference current after the ramp over its operating-point value."""
+    if operating <= 0:
+        raise simulate.SimulationError(f"the reference carries {operating:.4g} A at the operating point, so it is off")
+    return late / operating
+
+
+def sweep(printed: dict) -> tuple[list[float], list[float]]:
+    """Return the sweep's temperatures and currents, after checking each point."""
+    points = sweep_points()
+    count = reading(printed, "sweep_points")
+    if count != len(points):
+        raise simulate.SimulationError(f"the temperature sweep gave {count:g} points, not {len(points)}")
+    temperatures = [reading(printed, f"sweep_temperature_{index}") for index in range(len(points))]
+    for wanted, found in zip(points, temperatures):
+        if abs(found - wanted) > 1e-6:
+            raise simulate.SimulationError(f"the temperature sweep ran at {found:g} C where {wanted} C was set")
+    return temperatures, [reading(printed, f"sweep_current_{index}") for index in range(len(points))]
+
+
+def voltage_figures(printed: dict, mos: list[devices.Mos], nets: dict[str, str]) -> tuple[dict, list[str]]:
+    """Return the largest terminal voltage per family with the device that sets it."""
+    try:
+        found = devices.largest(mos, printed, nets)
+    except devices.DeviceError as error:
+        raise simulate.SimulationError(str(error)) from None
+    result, notes = {}, []
+    for family in ("hv", "lv"):
+        if family not in found:
+            raise simulate.SimulationError(f"the netlist holds no {family} MOS")
+        volts, name = found[family]
+        if not math.isfinite(volts):
+            raise simulate.SimulationError(f"the {family} voltage on {name} is {volts}")
+        result[f"{family}_voltage_max_v"] = volts
+        device = next(device for device in mos if device.name == name)
+        terminals = ", ".join(f"{label} {net}" for label, net in zip(("drain", "gate", "source", "bulk"), device.terminals))
+        notes.append(f"largest {family} terminal voltage {volts:.4f} V on {name} {device.model} ({terminals})")
+    return result, notes
+
+
+def figures(printed: dict, mos: list[devices.Mos], record: dict, corner: str, held: dict) -> tuple[dict, list[str], list[str]]:
+    """Return the figures, the progress notes and the notes for stderr; the start-up is the worse of both runs."""
+    # Compare the sweep with the record's nominal
+    nominal = nominal_current(record, corner)
+    temperatures, currents = sweep(printed)
+    error, index = reference_error(currents, nominal)
+    # Check that the transient ran to its end
+    operating = reading(printed, "reference_operating")
+    late = reading(printed, "reference_late")
+    if abs(reading(printed, "startup_time") - TRANSIENT_STOP_S) > TRANSIENT_STEP_S:
+        raise simulate.SimulationError(f"the transient stopped at {printed['startup_time']:.4g} s, not {TRANSIENT_STOP_S:g} s")
+    notes = [
+        f"reference {operating * 1e6:.3f} uA at the operating point against {nominal * 1e6:.3f} uA in the record",
+        f"reference {min(currents) * 1e6:.3f} to {max(currents) * 1e6:.3f} uA over {temperatures[0]:g} to {temperatures[-1]:g} C, "
+        f"farthest at {temperatures[index]:g} C",
+        f"reference {late * 1e6:.3f} uA at {TRANSIENT_STOP_S * 1e6:g} us after the supply ramp",
+    ]
+    # Check that the off-state run began off and ran to its end
+    if abs(reading(held, "off_state_time") - OFF_STATE_STOP_S) > TRANSIENT_STEP_S:
+        raise simulate.SimulationError(f"the off-state transient stopped at {held['off_state_time']:.4g} s, not {OFF_STATE_STOP_S:g} s")
+    start, held_late = reading(held, "reference_off_start"), reading(held, "reference_off_late")
+    if start > 0.1 * operating:
+        raise simulate.SimulationError(f"the off-state run began with {start * 1e6:.3f} uA, so the core was not held off")
+    notes.append(f"reference {held_late * 1e6:.3f} uA {OFF_STATE_STOP_S * 1e6:g} us after the core was held off at full supply")
+    voltages, errors = voltage_figures(printed, mos, CLOSED_NETS)
+    result = {
+        "reference_error_pct": error,
+        "startup_ratio": min(startup_ratio(late, operating), startup_ratio(held_late, operating)),
+        **voltages,
+    }
+    return result, notes, errors
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog=".venv/bin/python benches/bias_cell.py",
+        description=(
+            "Measure the bias cell alone under sign-off: reference error over temperature, start-up and the "
+            "largest MOS terminal voltage of each family. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+            "SIGNOFF_VDD and SIGNOFF_CORNER; exits non-zero with one line on stderr and no figure when an input "
+            "or a simulation fails."
+        ),
+    )
+    parser.add_argument("--record", default="build/sizing/bias.json", help="the bias sizing record")
+    parser.add_argument("--vga-record", default="build/sizing/gilbert_vga.json", help="the VGA sizing record")
+    arguments = parser.parse_args(argv)
+
+    # Read the inputs before simulating
+    try:
+        settings = read_settings()
+        record = load_record(Path(arguments.record), Path(arguments.vga_record))
+        nominal = nominal_current(record, settings.corner)
+        mos = devices.read_mos(settings.netlist, CELL, PORTS)
+        # Require both MOS families, as the schematic holds both
+        families = {device.family for device in mos}
+        for family in ("hv", "lv"):
+            if family not in families:
+                raise BenchError(f"the subcircuit {CELL} in {settings.netlist} holds no {family} MOS")
+        check_off_state_nets(settings.netlist)
+    except (BenchError, devices.DeviceError) as error:
+        print(f"bias_cell: {one_line(error)}", file=sys.stderr)
+        return 2
+    sample = f", sample {settings.seed}" if settings.seed else ""
+    print(f"bias_cell: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, nominal reference {nominal * 1e6:.3f} uA")
+    print(f"bias_cell: {len(mos)} MOS read from {settings.netlist}")
+
+    # Run all analyses in one deck, so that a mismatch sample holds across them
+    print(f"bias_cell: running the temperature sweep, operating point and start-up in ngspice in {settings.folder}")
+    try:
+        printed = simulate.run(deck(settings, record, mos), settings.folder, timeout=SIMULATION_TIMEOUT_S)
+        print("bias_cell: running the start-up from the off state at full supply")
+        held = simulate.run(off_state_deck(settings, record), settings.folder / "off_state", timeout=SIMULATION_TIMEOUT_S)
+        result, notes, errors = figures(printed, mos, record, settings.corner, held)
+    except simulate.SimulationError as error:
+        print(f"bias_cell: {one_line(error)}", file=sys.stderr)
+        return 1
+    # Print the notes and figures
+    for note in notes:
+        print(f"bias_cell: {note}")
+    for note in errors:
+        print(f"bias_cell: {note}", file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

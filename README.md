@@ -1,6 +1,6 @@
 # Vilma
 
-Vilma is a tool that sizes, draws and signs off an active vector modulator on IHP SG13G2 from a phase-shifter specification. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the two-stage polyphase filter and the Gilbert-cell VGA from the specification through sizing, netlist and layout to sign-off on RC-extracted layouts. The bias and control cells, the top level and the views stand as open items in `signoff/pending`.
+Vilma is a tool that sizes, draws and signs off an active vector modulator on IHP SG13G2 from a phase-shifter specification. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the two-stage polyphase filter, the Gilbert-cell VGA and the bias and control cells from the specification through sizing, netlist and layout to sign-off on RC-extracted layouts. The top level and the views stand as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -100,6 +100,88 @@ The rows below are the plan's budgets for the VGA, on the cell extracted by Magi
 
 The same run passes drc, lvs and pex of `gilbert_vga`, with 254 fF and 261 resistors of extracted wiring. It ends SIGNOFF OPEN, because the modulator's rows wait for cells that are not built.
 
+## Bias cell
+
+The cell holds the modulator's current reference, the tail sinks of both VGAs, the bleed sources at the outputs with their common-mode loop, and the base levels that are referred to vcc. Every current in it is a copy of one reference unit, so the tails, the bleed and the levels all follow the same rppd corner.
+
+The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 of Nx 1 in parallel, and 32 in parallel with an rppd in their emitter, run at equal currents from an sg13_hv_pmos mirror. Both sides are repeated because the kit gives each npn13G2 instance 10 % sigma of emitter area, and the delta V_BE would otherwise carry about 4 % sigma. Two sg13_hv_nmos in a stack hold both collectors at the same voltage, so a second rppd across the eight-device branch carries V_BE over its resistance. The branch current is therefore a delta V_BE term plus a V_BE term, and the sizing picks the second resistor that keeps the current times an rppd flattest from -40 to 85 degrees. A start-up branch compares a copy of the reference current with a weak pull-up and pulls the mirror's gate down until the core conducts.
+
+| port | direction | description |
+|---|---|---|
+| vcc, gnd | supply | 3.3 V nominal |
+| tail_i_p, tail_i_n, tail_q_p, tail_q_n | output | tail sinks of the two VGAs, 3 mA each at tt, from sg13_hv_nmos of L 1 um |
+| tail_ground | ground | sources of the tails and the replica follower, joined to gnd at the top level |
+| bleed_supply | supply | sources of the bleed devices, joined to vcc at the top level |
+| out_p, out_n | output | bleed drains, each an sg13_lv_pmos of W 240 um and L 0.2 um at the output |
+| sense_p, sense_n | input | common-mode sensing through 10 kOhm rppd, joined to the outputs at the top level |
+| vb | output | lower-pair base level 1.6 V under vcc, from an npn13G2 follower |
+| cascode | output | cascode base level 0.25 V under vcc |
+| off | output | off level of the quad lines, 1.7 V under vcc |
+| replica | output | emitter node of the control cell's replicas, 1.6 V under vcc, from an sg13_hv_pmos follower in its own well |
+| reference_i, reference_q | output | reference sinks of the two converters |
+
+The common-mode loop compares the mean of the two outputs with a level 0.6 V under vcc in an sg13_hv_nmos pair and drives the bleed gates. Its output current flows through an 80 kOhm rppd into a diode-connected copy of the bleed that a reference copy biases, so that with no correction the bleed carries its nominal 5 mA from the reference, and the loop trims around it. The 80 kOhm sets the loop gain without moving its unity-gain frequency, and a 50 um MIM capacitor from the gate line to vcc sets the dominant pole. Each level line is decoupled to gnd by a 20 um MIM capacitor. The tails and the bleed have their own ground and supply ports, because their 12 mA and 10 mA in the cell's shared wiring lifted the reference's ground by 25 mV in the first extraction and put the reference 6 % off.
+
+## Control cell
+
+The cell holds one magnitude converter and one sign selector per path. The converter turns the control voltage wi or wq into a share x of a replica current of 375 uA. A two-stage amplifier with an sg13_hv_pmos input pair, which works down to 0 V, copies the control voltage onto an rppd, and a set of sg13_hv_pmos mirrors scales that current by eight into the selected quad line. The dump line gets the rest of the replica current, made at one eighth scale as a unit less a copy of the share and then scaled up, so that the converter draws little more than the replica current. A small fixed current keeps the share at about 0.006 with the control at 0 V, so the conducting quad line never falls onto the off level.
+
+Each line ends in a diode-connected npn13G2 of Nx 1 whose emitter returns to the bias cell's replica node through a short rppd. The quad and dump devices of the VGA see the same base voltage difference as these replicas, so they split the path current in the replicas' ratio, and the base currents of the VGA come out of each replica in proportion to its share. The sign selector steers the share current into quad_p or quad_n through sg13_hv_pmos switches and clamps the other line to the off level.
+
+| port | direction | description |
+|---|---|---|
+| vcc, gnd | supply | 3.3 V nominal |
+| wi, wq | input | magnitude controls, 0 to 1.0 V referred to gnd |
+| si, sq | input | quadrant bits, 3.3 V CMOS, high for quad_p |
+| reference_i, reference_q | input | reference current from the bias cell |
+| replica | input | replica emitter node from the bias cell |
+| off | input | off level from the bias cell |
+| quad_i_p, quad_i_n, quad_q_p, quad_q_n | output | quad base lines |
+| dump_i, dump_q | output | dump base lines |
+
+The plan asks for replicas at the quad's current density. That would take 750 uA per path and put the supply over its 14.2 mA budget, so the replicas run at half the density and their rppd emitter resistors make up the rest of the quad's I times R term at tt. At the hbt corners the kit's emitter resistance moves and the rppd does not, which the share row below measures.
+
+## Bias and control sizing
+
+`vilma/sizing/bias.py` lists the devices of both cells, and `generators/bias_control.py` turns that list into each cell's netlist with Hdl21. The sizing simulates both cells in ngspice with stand-ins for the VGAs' steering devices. It picks the reference resistor over temperature, sets each level resistor, the tail width and the converter's rppd by fixed-point passes at tt, and picks the replica's emitter resistors by the largest deviation of the share from its tt curve over the five corners. It prints the supply of the whole modulator per corner, with both paths at full share.
+
+The table below is what `make sizing` printed on 2026-12-23, on the schematics. The supply is the whole modulator's with both paths at full share, and the deviation is the share's largest difference from its tt curve over the control sweep.
+
+| corner | supply | share at 0 V | share at 1.0 V | deviation from tt | least spacing |
+|---|---|---|---|---|---|
+| tt | 13.98 mA | 0.0064 | 0.994 | 0 | 0.79 V |
+| slow_cold | 12.68 mA | 0.0078 | 1.000 | 0.014 | 0.99 V |
+| fast_hot | 15.39 mA | 0.0061 | 0.991 | 0.009 | 0.62 V |
+| sf_split | 15.50 mA | 0.0077 | 0.987 | 0.012 | 0.67 V |
+| fs_split | 12.67 mA | 0.0057 | 0.998 | 0.013 | 0.93 V |
+
+The sizing aims the share at 0.994 with 1.0 V at tt, above the 0.97 that the row asks, because the extracted converter gives about 0.009 less at full scale than its schematic. At slow_cold the schematic's share reaches its ceiling at 1.0 V.
+
+`layout/rows.py` draws both cells from their netlists. It places the devices in rows by kind, takes every terminal on its own Metal2 stub to its net's Metal3 track in a channel beside the row, and joins each net's tracks on one Metal4 spine, so that no two nets can meet by accident. `layout/bias.json` and `layout/control.json` give the wire widths of the nets that carry current.
+
+### Results
+
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core through its own capacitances even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from `signoff run signoff/vector_modulator.toml` on 2026-12-23.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| bias_reference | at most 5 % | 4.26 % | fs_split |
+| bias_startup | at least 0.95 | 0.999 | slow_cold |
+| bias_hv_voltage | at most 3.63 V | 3.630 V | fast_hot |
+| bias_lv_voltage | at most 1.32 V | 0.789 V | slow_cold |
+| bias_cm_phase_margin | at least 45 degrees | 59.7 degrees | fs_split |
+| bias_cm_phase_margin_mc | at least 45 degrees in each of 30 mismatch samples | 63.2 degrees | tt, sample 30 |
+| bias_cm_error | at most 30 mV | 9.9 mV | sf_split |
+| bias_cm_error_mc | at most 30 mV in each of 30 mismatch samples | 16.3 mV | tt, sample 24 |
+| control_share_low | at most 0.01 | 0.0066 | sf_split |
+| control_share_high | at least 0.97 | 0.978 | fast_hot |
+| control_share_deviation | at most 0.02 | 0.016 | fs_split |
+| control_share_step | at least 0.001 | 0.037 | fs_split |
+| control_spacing | at least 0.4 V | 0.708 V | fast_hot |
+| control_hv_voltage | at most 3.63 V | 3.629 V | fast_hot |
+
+The hv rows sit at the supply itself, because the start-up pull-up and the sign inverters hold a gate at one rail and a source at the other. The same run passes drc, lvs and pex of both cells. The bias cell measures 430.9 um by 534.0 um and the control cell 332.1 um by 408.5 um. The row placer spends most of that on one routing channel per row, so the two cells take more than the area goal of 0.25 mm2 for the whole modulator. The extracted reference sits 1.7 % under the schematic's at tt, and the extracted tails carry 2.9 mA where the schematic's carry 3.0 mA, from the drop along their ground port's wiring.
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that sign-off applies to a copy of the project.
@@ -110,6 +192,7 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 | i_pair_shorted | a Metal5 strap from I+ to I- at the filter output | lvs |
 | quad_collector_open | one quad instance's collector strap left out of the VGA | lvs |
 | guard_ring_deleted | the VGA's cascode ring left out | `layout/check.py`, which prints "ring cascode: not found" |
+| startup_kick_removed | the bias cell's start-up kick left out of its sizing and netlist | the bias_startup row |
 
 ## Development notes
 
