@@ -3,12 +3,11 @@
 import argparse
 import json
 import math
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import devices
+from run_settings import BenchError, Settings, one_line, read_settings
 from vilma import simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -55,53 +54,6 @@ TRANSIENT_STOP_S = 30e-6
 OFF_STATE_STOP_S = 20e-6
 
 SIMULATION_TIMEOUT_S = 600.0
-
-
-class BenchError(ValueError):
-    """An input that cannot give a reading."""
-
-
-@dataclass(frozen=True)
-class Settings:
-    """What sign-off sets for one run."""
-
-    folder: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    seed: str
-
-
-def one_line(text: str) -> str:
-    return " ".join(str(text).split())
-
-
-def read_settings() -> Settings:
-    """Read what sign-off sets for the run."""
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        value = os.environ.get(name, "").strip()
-        if not value:
-            raise BenchError(f"{name} is not set")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(values[name]).is_file():
-            raise BenchError(f"{name} names no file: {values[name]}")
-    try:
-        vdd = float(values["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is not a positive supply: {vdd}")
-    return Settings(
-        folder=Path(values["SIGNOFF_DIR"]).resolve(),
-        header=Path(values["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(values["SIGNOFF_NETLIST"]).resolve(),
-        corner=values["SIGNOFF_CORNER"],
-        vdd=vdd,
-        seed=os.environ.get("SIGNOFF_SEED", "").strip(),
-    )
 
 
 def read_json(path: Path) -> dict:

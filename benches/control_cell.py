@@ -3,13 +3,13 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import devices
+from run_settings import BenchError, one_line, read_settings
 from vilma import kit, simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -45,22 +45,6 @@ TYPICAL_TEMP_C = 27.0
 SIMULATION_TIMEOUT_S = 600.0
 
 
-class BenchError(ValueError):
-    """An input that cannot give a reading."""
-
-
-@dataclass(frozen=True)
-class Settings:
-    """What sign-off sets for one run."""
-
-    folder: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    seed: str
-
-
 @dataclass(frozen=True)
 class Record:
     """What the bench takes from the bias and VGA sizing records."""
@@ -89,37 +73,6 @@ class Run:
     header: Path
     vdd: float
     path_current_a: float
-
-
-def one_line(text: str) -> str:
-    return " ".join(str(text).split())
-
-
-def read_settings() -> Settings:
-    """Read what sign-off sets for the run."""
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        value = os.environ.get(name, "").strip()
-        if not value:
-            raise BenchError(f"{name} is not set")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(values[name]).is_file():
-            raise BenchError(f"{name} names no file: {values[name]}")
-    try:
-        vdd = float(values["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is not a positive supply: {vdd}")
-    return Settings(
-        folder=Path(values["SIGNOFF_DIR"]).resolve(),
-        header=Path(values["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(values["SIGNOFF_NETLIST"]).resolve(),
-        corner=values["SIGNOFF_CORNER"],
-        vdd=vdd,
-        seed=os.environ.get("SIGNOFF_SEED", ""),
-    )
 
 
 def read_json(path: Path, words: str) -> dict:

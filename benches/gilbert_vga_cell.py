@@ -3,11 +3,11 @@
 import argparse
 import json
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from run_settings import BenchError, Settings, one_line, read_settings
 from vilma import simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -42,10 +42,6 @@ SHUNT_OHM = 1e12
 SIMULATION_TIMEOUT_S = 600.0
 
 
-class BenchError(ValueError):
-    """An input that cannot give a reading."""
-
-
 @dataclass(frozen=True)
 class State:
     """Drive of both quad lines: "replica", "full" or "off"."""
@@ -74,49 +70,6 @@ class Transistor:
     name: str
     collector: str
     emitter: str
-
-
-@dataclass(frozen=True)
-class Settings:
-    """What sign-off sets for one run."""
-
-    folder: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    seed: str
-
-
-def one_line(text: str) -> str:
-    return " ".join(str(text).split())
-
-
-def read_settings() -> Settings:
-    """Read what sign-off sets for the run."""
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        value = os.environ.get(name, "").strip()
-        if not value:
-            raise BenchError(f"{name} is not set")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(values[name]).is_file():
-            raise BenchError(f"{name} names no file: {values[name]}")
-    try:
-        vdd = float(values["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is not a positive supply: {vdd}")
-    return Settings(
-        folder=Path(values["SIGNOFF_DIR"]).resolve(),
-        header=Path(values["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(values["SIGNOFF_NETLIST"]).resolve(),
-        corner=os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        vdd=vdd,
-        seed=os.environ.get("SIGNOFF_SEED", ""),
-    )
 
 
 def load_record(path: Path) -> dict:
@@ -425,7 +378,7 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read the inputs before simulating
     try:
-        settings = read_settings()
+        settings = read_settings(corner_required=False)
         record = load_record(Path(arguments.record))
         transistors = read_cell(settings.netlist)
     except BenchError as error:

@@ -161,12 +161,12 @@ The sizing aims the share at 0.994 with 1.0 V at tt, above the 0.97 that the row
 
 ### Results
 
-The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core through its own capacitances even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from `signoff run signoff/vector_modulator.toml` on 2026-12-23.
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of 2026-12-23 described below.
 
 | row | limit | worst | corner |
 |---|---|---|---|
 | bias_reference | at most 5 % | 4.26 % | fs_split |
-| bias_startup | at least 0.95 | 0.999 | slow_cold |
+| bias_startup | at least 0.95 | 0.9996 | slow_cold |
 | bias_hv_voltage | at most 3.63 V | 3.630 V | fast_hot |
 | bias_lv_voltage | at most 1.32 V | 0.789 V | slow_cold |
 | bias_cm_phase_margin | at least 45 degrees | 59.7 degrees | fs_split |
@@ -198,6 +198,6 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 
 `.ci/run` installs the system packages, checks the machine's tools, runs `make test`, then `make` and `make check-layouts`, then `signoff run` whole, and prints the open items. It passes with an empty HOME.
 
-A clean clone ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 309 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 274 tests and ended SIGNOFF OPEN with the figures above.
+A clean clone of commit e35ab38 ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 1617 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 372 tests and ended SIGNOFF OPEN with the figures above. The sign-off's spec group took 838 s of it and the faults 450 s, most of both in the bias cell's transients on its extracted netlist.
 
 The findings of the three design reviews are in `doc/design_review.rst`.
