@@ -274,6 +274,11 @@ def startup_ratio(late: float, operating: float) -> float:
     return late / operating
 
 
+def startup_figure(ramped: float, held: float, operating: float) -> float:
+    """Return the worse start-up ratio of the ramped run and the run from the off state."""
+    return min(startup_ratio(ramped, operating), startup_ratio(held, operating))
+
+
 def sweep(printed: dict) -> tuple[list[float], list[float]]:
     """Return the sweep's temperatures and currents, after checking each point."""
     points = sweep_points()
@@ -334,7 +339,7 @@ def figures(printed: dict, mos: list[devices.Mos], record: dict, corner: str, he
     voltages, errors = voltage_figures(printed, mos, CLOSED_NETS)
     result = {
         "reference_error_pct": error,
-        "startup_ratio": min(startup_ratio(late, operating), startup_ratio(held_late, operating)),
+        "startup_ratio": startup_figure(late, held_late, operating),
         **voltages,
     }
     return result, notes, errors

@@ -400,3 +400,12 @@ def test_missing_start_up_kick_is_caught(tmp_path, monkeypatch, bias_record, vga
     figures = figures_of(result, printed, CELL_FIGURES)
     print(f"start-up ratio without the kick: {figures['startup_ratio']:.4f}")
     assert figures["startup_ratio"] < 0.5
+
+
+@pytest.mark.parametrize("ramped, held", [(47e-6, 0.9499 * 47e-6), (0.9499 * 47e-6, 47e-6)])
+def test_startup_takes_the_worse_run_in_either_order(ramped, held):
+    ratio = bias_cell.startup_figure(ramped, held, 47e-6)
+    print(f"start-up ratio {ratio:.4f}")
+    assert ratio == pytest.approx(0.9499)
+    assert ratio < 0.95
+    assert bias_cell.startup_figure(47e-6, 0.9501 * 47e-6, 47e-6) > 0.95
