@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import devices
-from run_settings import BenchError, Settings, one_line, read_settings
+from run_settings import BenchError, Settings, one_line, read_settings, reading
 from vilma import simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -246,16 +246,6 @@ def check_off_state_nets(path: Path):
     missing = [net for net in OFF_STATE if net not in tokens]
     if missing:
         raise BenchError(f"the netlist {path} has no net {', '.join(missing)} to hold the reference core off")
-
-
-def reading(printed: dict, name: str) -> float:
-    """Return one printed value, which must be finite."""
-    if name not in printed:
-        raise simulate.SimulationError(f"the bench printed no {name}")
-    value = printed[name]
-    if not math.isfinite(value):
-        raise simulate.SimulationError(f"the bench printed {name} = {value}")
-    return value
 
 
 def reference_error(currents: list[float], nominal: float) -> tuple[float, int]:

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import devices
-from run_settings import BenchError, one_line, read_settings
+from run_settings import BenchError, one_line, read_settings, reading
 from vilma import kit, simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -299,16 +299,6 @@ def deck(run: Run, netlist: Path, record: Record, found: list[devices.Mos], gain
         lines += renamed(terminals, sign)
     lines += ["let rppd_current = i(Vreference_sense)", "print rppd_current", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def reading(printed: dict, name: str) -> float:
-    """Return one printed value, which must be finite."""
-    if name not in printed:
-        raise simulate.SimulationError(f"the bench printed no {name}")
-    value = printed[name]
-    if not math.isfinite(value):
-        raise simulate.SimulationError(f"the bench printed {name} as {value}")
-    return value
 
 
 def curves(printed: dict, record: Record) -> tuple[dict, dict]:

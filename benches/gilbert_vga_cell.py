@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from run_settings import BenchError, Settings, one_line, read_settings
+from run_settings import BenchError, Settings, one_line, read_settings, reading
 from vilma import simulate
 
 # Cell and its ports in order, with the bench net on each
@@ -297,16 +297,6 @@ def deck(settings: Settings, record: dict, transistors: list[Transistor]) -> str
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def reading(printed: dict, name: str) -> float:
-    """Return one printed value, which must be finite."""
-    if name not in printed:
-        raise simulate.SimulationError(f"the bench printed no {name}")
-    value = printed[name]
-    if not math.isfinite(value):
-        raise simulate.SimulationError(f"the bench printed {name} as {value}")
-    return value
 
 
 def figures(printed: dict, transistors: list[Transistor]) -> tuple[dict, list[str]]:

@@ -1,9 +1,11 @@
-"""Sign-off run settings of the command benches."""
+"""Shared parts of the command benches."""
 
 import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
+
+from vilma import simulate
 
 
 class BenchError(ValueError):
@@ -52,3 +54,13 @@ def read_settings(corner_required: bool = True) -> Settings:
         vdd=vdd,
         seed=os.environ.get("SIGNOFF_SEED", ""),
     )
+
+
+def reading(printed: dict, name: str) -> float:
+    """Return one printed value, which must be finite."""
+    if name not in printed:
+        raise simulate.SimulationError(f"the bench printed no {name}")
+    value = printed[name]
+    if not math.isfinite(value):
+        raise simulate.SimulationError(f"the bench printed {name} as {value}")
+    return value
