@@ -53,7 +53,7 @@ First review
    * - 8
      - The supply current reaches 16.4 mA at fast and hot with rppd-referred PTAT tails.
      - medium
-     - Temperature-flat tails from a V_BE plus delta V_BE reference in the bias cell. The bias sizing prints the whole modulator's supply at every corner, with each corner's rppd sheet and temperature, the mirror reference branches and the tails' V_DS: 14.06 mA at tt and at most 15.62 mA at sf_split, from ``make sizing`` on 2026-12-23.
+     - Temperature-flat tails from a V_BE plus delta V_BE reference in the bias cell. The bias sizing prints the whole modulator's supply at every corner, with each corner's rppd sheet and temperature, the mirror reference branches and the tails' V_DS: 13.98 mA at tt and at most 15.50 mA at sf_split, from ``make sizing`` on 2026-12-23.
      - ``tests/test_sizing_bias.py`` (the supply against a hand sum, and the reference over temperature) and the ``bias_reference`` row at every corner. The ``supply_current`` row waits for the top level and its supply bench.
    * - 9
      - With weights bounded to [0, 1], the off path at 90 and 270 degrees can be trimmed only one way.
