@@ -74,9 +74,12 @@ build/gds/gilbert_vga.gds: $(VENV)/.done build/sizing/gilbert_vga.json layout/gi
 build/gds/bias.gds build/gds/control.gds: build/gds/%.gds: $(VENV)/.done build/netlist/%.spice layout/%.json layout/rows.py layout/draw.py
 	$(PY) layout/rows.py --netlist build/netlist/$*.spice --cell $* --plan layout/$*.json --output $@
 
-# Check the substrate rings that the sizing records place
+# Check every layout's Vmim cuts, and the VGA's substrate rings against its sizing record
 check-layouts: layouts
+	$(PY) layout/check.py --gds build/gds/polyphase.gds
 	$(PY) layout/check.py --gds build/gds/gilbert_vga.gds --record build/sizing/gilbert_vga.json
+	$(PY) layout/check.py --gds build/gds/bias.gds
+	$(PY) layout/check.py --gds build/gds/control.gds
 
 # Run the tests
 test: $(VENV)/.done $(HDL21_VENV)/.done

@@ -1,23 +1,36 @@
-"""Layout checks of the sizing record."""
+"""Layout checks: MIM cuts and substrate rings."""
 
 import argparse
 import json
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-# What the check calls a transistor, a ring and a match; printed by --help
+# What the checks call a capacitor, a transistor, a ring and a match; printed by --help
 DEFINITIONS = """\
+capacitor:
+  One polygon of MIM 36/0, merged over the whole hierarchy. Its Vmim 129/0
+  cuts are those that lie wholly inside it. Each cut must lie wholly on
+  TopMetal1 126/0, merged over the hierarchy, which is the capacitor's top
+  plate. A cut partly or wholly off TopMetal1, a cut not wholly inside one MIM
+  polygon, and a MIM polygon with no cut each fail. The kit's DRC deck checks
+  no Vmim landing, and LVS still passes while one cut touches a feed strip,
+  so a deleted top plate shows only here. A layout with no MIM and no Vmim
+  passes and says so.
+
 transistor:
-  One placement of a KLayout PCell variant of the kit's npn13G2, found through
-  the whole hierarchy: every member of an array and every placement inside a
-  nested cell counts. Its cell is named npn13G2, or npn13G2$N for further
-  variants; npn13G2L and npn13G2V are other devices and are not counted. Its
-  extent is the TRANS 26/0 box of the variant (the cell's box where the
-  variant draws no TRANS), moved to where it is placed.
+  One npn13G2, found by its drawn layers over the whole hierarchy. It is a
+  polygon of TRANS 26/0, merged over the hierarchy, that holds both an
+  EmWind 33/0 emitter window and an nSD.block 7/21 shape. Of the kit's
+  devices only the npn13G2 draws all three. The npn13G2L draws no nSD.block,
+  the npn13G2V draws its emitter on EmWiHV 156/0, and none of the MOS,
+  resistor, tap and capacitor devices of these layouts draws TRANS. Cell
+  names play no part, so a flattened layout reads as the hierarchical one
+  does. Its extent is the box of that TRANS polygon, and its footprint is
+  the extent grown by 0.9 um, where the PCell's own pSD ring ends. Two
+  npn13G2 whose TRANS boxes touch read as one.
 
 ring:
   A closed, contacted p+ substrate ring: the shapes where Activ 1/0, pSD 14/0
@@ -26,9 +39,9 @@ ring:
   1 um of a contact on it must close round the hole by themselves, so no
   stretch of over 2 um goes without contacts. Each hole of such a polygon is
   one ring. The npn13G2 PCell draws its own Activ+pSD ring without Metal1 or
-  contacts; a hole that lies inside one device's cell never counts. A ring
-  with a gap in Activ, pSD or Metal1, or in its contacts, is open: it is
-  printed and does not count.
+  contacts; a hole that lies inside one transistor's footprint never counts.
+  A ring with a gap in Activ, pSD or Metal1, or in its contacts, is open: it
+  is printed and does not count.
 
 matching:
   A transistor belongs to the innermost ring whose hole holds its whole
@@ -39,29 +52,39 @@ matching:
   its count, and each entry must be matched by a distinct ring; entries of
   equal count are matched as a multiset.
 
+checks run:
+  The MIM check runs on every layout. The ring check runs when --record
+  names a sizing record with a "rings" list.
+
 exit status:
-  0 when every entry is matched and every transistor is inside a ring,
-  1 when the layout fails the check, 2 when an input can't be read.
+  0 when every check passes, 1 when the layout fails a check, 2 when an
+  input can't be read.
 """
 
 # Drawing layers (layer, datatype)
 ACTIV = (1, 0)
 CONT = (6, 0)
+NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 PSD = (14, 0)
 TRANS = (26, 0)
+EMWIND = (33, 0)
+MIM = (36, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
 
 # Farthest point of a ring from its nearest contact, in um
 CONTACT_REACH = 1.0
 
-# Cell names of npn13G2 PCell variants; KLayout adds $N to further variants
-TRANSISTOR_CELL = re.compile(r"npn13G2(\$\d+)?$")
+# Reach of the npn13G2 PCell's own pSD ring beyond its TRANS box, in um
+PCELL_RING_REACH = 0.9
 
 # GDSII stream files begin with a HEADER record
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-# Longest list of transistors printed one per line
+# Longest lists of transistors and of Vmim cuts printed one per line
 LISTED_TRANSISTORS = 20
+LISTED_CUTS = 20
 
 
 class InputError(Exception):
@@ -70,9 +93,8 @@ class InputError(Exception):
 
 @dataclass
 class Transistor:
-    cell: str
     extent: db.Box
-    # Box of the whole placed cell, which holds its own PCell ring
+    # Box of the whole device, which holds its own PCell ring
     footprint: db.Box
     ring: "Ring | None" = None
 
@@ -151,28 +173,13 @@ def flat(layout: db.Layout, top: db.Cell, layer: tuple) -> db.Region:
 
 
 def find_transistors(layout: db.Layout, top: db.Cell) -> list:
-    """Return every placement of an npn13G2 variant in the hierarchy."""
-    variants = [cell for cell in layout.each_cell() if TRANSISTOR_CELL.match(cell.name)]
-    if not variants:
-        return []
-    # Take the TRANS box of each variant, in its own coordinates
-    trans_index = layout.find_layer(*TRANS)
-    extents = {}
-    for cell in variants:
-        box = db.Box()
-        if trans_index is not None:
-            box = db.Region(cell.begin_shapes_rec(trans_index)).bbox()
-        extents[cell.cell_index()] = cell.bbox() if box.empty() else box
-    # Walk every placement, array members one by one
-    transistors = []
-    placements = top.begin_instances_rec()
-    placements.targets = list(extents)
-    while not placements.at_end():
-        placed = placements.trans() * placements.inst_trans()
-        cell = placements.inst_cell()
-        transistors.append(Transistor(cell.name, extents[cell.cell_index()].transformed(placed), cell.bbox().transformed(placed)))
-        placements.next()
-    return transistors
+    """Return every npn13G2 in the hierarchy, found by its drawn layers."""
+    emitters = flat(layout, top, EMWIND)
+    blocks = flat(layout, top, NSD_BLOCK)
+    bodies = flat(layout, top, TRANS).covering(emitters).covering(blocks)
+    reach = round(PCELL_RING_REACH / layout.dbu)
+    boxes = sorted((body.bbox() for body in bodies.each()), key=lambda box: (box.bottom, box.left))
+    return [Transistor(box, box.enlarged(reach, reach)) for box in boxes]
 
 
 def holes_of(polygon: db.Polygon) -> list:
@@ -187,7 +194,7 @@ def covers(outer: db.Polygon, inner) -> bool:
 
 
 def own_device_hole(hole: db.Polygon, transistors: list) -> bool:
-    """Tell whether a hole lies inside one transistor's cell, as its PCell ring's does."""
+    """Tell whether a hole lies inside one transistor's footprint, as its PCell ring's does."""
     return any(hole.bbox().inside(transistor.footprint) for transistor in transistors)
 
 
@@ -252,7 +259,7 @@ def ring_title(ring: Ring, dbu: float) -> str:
 
 def transistor_title(transistor: Transistor, dbu: float) -> str:
     centre = transistor.extent.center()
-    return f"transistor {transistor.cell} at ({centre.x * dbu:.2f}, {centre.y * dbu:.2f}) um"
+    return f"transistor at ({centre.x * dbu:.2f}, {centre.y * dbu:.2f}) um"
 
 
 def count_words(count: int) -> str:
@@ -261,14 +268,16 @@ def count_words(count: int) -> str:
     return f"{count} transistor" + ("" if count == 1 else "s")
 
 
-def check(gds: Path, record_path: Path) -> bool:
-    """Run the check, print its progress and verdict, and tell whether it passed."""
-    entries = read_record(record_path)
-    layout, top = read_layout(gds)
+def innermost(holding: list) -> Ring:
+    """Return the ring of least hole area among those that hold a transistor."""
+    return min(holding, key=lambda ring: ring.area)
+
+
+def check_rings(layout: db.Layout, top: db.Cell, entries: list) -> bool:
+    """Match the rings with the record's entries, print progress and verdict, and tell whether they passed."""
     dbu = layout.dbu
     transistors = find_transistors(layout, top)
-    print(f"check: {gds}, top cell {top.name}, {count_words(len(transistors))}; "
-          f"record {record_path}, {len(entries)} ring" + ("" if len(entries) == 1 else "s"))
+    print(f"rings: {count_words(len(transistors))}; record of {len(entries)} ring" + ("" if len(entries) == 1 else "s"))
 
     # Find the closed and the open rings
     layers = {name: flat(layout, top, layer) for name, layer in
@@ -281,7 +290,7 @@ def check(gds: Path, record_path: Path) -> bool:
     for transistor in transistors:
         holding = [ring for ring in rings if covers(ring.hole, transistor.extent)]
         if holding:
-            transistor.ring = min(holding, key=lambda ring: ring.area)
+            transistor.ring = innermost(holding)
             transistor.ring.transistors.append(transistor)
         else:
             outside.append(transistor)
@@ -337,15 +346,91 @@ def check(gds: Path, record_path: Path) -> bool:
     # Give the verdict, missing rings first
     problems = missing + problems
     if problems:
-        print(f"check: fail, {'; '.join(problems)}")
+        print(f"rings: fail, {'; '.join(problems)}")
         return False
-    print(f"check: pass, {len(entries)} of {len(entries)} rings of the record closed and matched, "
+    print(f"rings: pass, {len(entries)} of {len(entries)} rings of the record closed and matched, "
           f"{count_words(len(transistors))} inside rings")
     return True
 
 
-# Checks by the record key that asks for them; the top level's shield check joins here
-CHECKS = {"rings": check}
+def plural(count: int, noun: str) -> str:
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
+def cut_title(cut: db.Polygon, dbu: float) -> str:
+    centre = cut.bbox().to_dtype(dbu).center()
+    return f"Vmim cut at ({centre.x:.3f}, {centre.y:.3f}) um"
+
+
+def check_mim(layout: db.Layout, top: db.Cell) -> bool:
+    """Check each Vmim cut against its MIM and TopMetal1, print progress and verdict, and tell whether it passed."""
+    dbu = layout.dbu
+    plates = flat(layout, top, MIM)
+    cuts = flat(layout, top, VMIM)
+    metal = flat(layout, top, TOPMETAL1)
+    if plates.is_empty() and cuts.is_empty():
+        print("mim: pass, no MIM and no Vmim in this layout, nothing to check")
+        return True
+    capacitors = sorted(plates.each(), key=lambda plate: (plate.bbox().bottom, plate.bbox().left))
+    print(f"mim: {plural(len(capacitors), 'capacitor')}, {plural(cuts.count(), 'Vmim cut')}")
+
+    # Sort the cuts that TopMetal1 leaves uncovered into partly and wholly off
+    uncovered = cuts.interacting(cuts - metal)
+    partly = uncovered.overlapping(metal)
+    problems, listed = [], []
+    for number, plate in enumerate(capacitors, start=1):
+        title = f"capacitor {number} around {um_box(plate.bbox(), dbu)}"
+        own = cuts.inside(db.Region(plate))
+        if own.is_empty():
+            print(f"found {title}: no Vmim cut")
+            problems.append(f"capacitor {number} has no Vmim cut")
+            continue
+        bad = own.interacting(uncovered)
+        if bad.is_empty():
+            print(f"found {title}: {plural(own.count(), 'Vmim cut')}, all on TopMetal1")
+            continue
+        # Count each kind of uncovered cut
+        some = bad.interacting(partly)
+        kinds = []
+        if bad.count() > some.count():
+            kinds.append(f"{bad.count() - some.count()} off TopMetal1")
+        if not some.is_empty():
+            kinds.append(f"{some.count()} partly off it" if kinds else f"{some.count()} partly off TopMetal1")
+        print(f"found {title}: {plural(own.count(), 'Vmim cut')}, {' and '.join(kinds)}")
+        problems.append(f"capacitor {number}: {bad.count()} of {plural(own.count(), 'Vmim cut')} not wholly on TopMetal1")
+        # List the cuts partly off first, as those are the ones that keep LVS passing
+        marked = [(db.Region(cut).interacting(partly).is_empty(), cut) for cut in bad.each()]
+        for wholly, cut in sorted(marked, key=lambda item: (item[0], item[1].bbox().bottom, item[1].bbox().left)):
+            where = "off TopMetal1" if wholly else "partly off TopMetal1"
+            listed.append(f"{cut_title(cut, dbu)} in capacitor {number}: {where}")
+
+    # Report cuts that no MIM polygon holds, ahead of the cuts off TopMetal1
+    stray = cuts.not_inside(plates)
+    strays = []
+    for cut in sorted(stray.each(), key=lambda cut: (cut.bbox().bottom, cut.bbox().left)):
+        crossed = [number for number, plate in enumerate(capacitors, start=1)
+                   if not db.Region(cut).overlapping(db.Region(plate)).is_empty()]
+        where = f"crosses the edge of capacitor {crossed[0]}" if crossed else "outside every MIM"
+        strays.append(f"{cut_title(cut, dbu)}: {where}")
+    if strays:
+        problems.append(f"{plural(len(strays), 'Vmim cut')} not inside one MIM")
+    listed = strays + listed
+    for line in listed[:LISTED_CUTS]:
+        print(line)
+    if len(listed) > LISTED_CUTS:
+        print(f"... and {len(listed) - LISTED_CUTS} more Vmim cuts")
+
+    # Give the verdict
+    if problems:
+        print(f"mim: fail, {'; '.join(problems)}")
+        return False
+    print(f"mim: pass, {plural(len(capacitors), 'capacitor')} with {plural(cuts.count(), 'Vmim cut')}, all on TopMetal1")
+    return True
+
+
+# Checks by the record key that asks for them, each with the reader of its record entries;
+# the top level's shield check joins here
+CHECKS = {"rings": (read_record, check_rings)}
 
 
 def requested(record_path: Path) -> list:
@@ -361,23 +446,34 @@ def requested(record_path: Path) -> list:
     found = [key for key in CHECKS if key in record]
     if not found:
         keys = " or ".join(f'"{key}"' for key in CHECKS)
-        raise InputError(f"record {record_path} has no {keys} list, so no check applies")
+        raise InputError(f"record {record_path} has no {keys} list, so no record check applies")
     return found
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
-        description="Check a layout against what its sizing record places: every substrate ring drawn, closed and contacted.",
+        description="Check one layout: every Vmim cut on its MIM's top plate, and with a sizing record every substrate ring "
+                    "that the record places drawn, closed and contacted.",
         epilog=DEFINITIONS,
         formatter_class=argparse.RawDescriptionHelpFormatter,
     )
     parser.add_argument("--gds", required=True, help="layout to check; its one top cell is checked")
-    parser.add_argument("--record", required=True, help='sizing record with a "rings" list of {name, transistors}')
+    parser.add_argument("--record", help='sizing record with a "rings" list of {name, transistors}; '
+                        "the ring check runs only with one")
     arguments = parser.parse_args(argv)
     try:
-        passed = True
-        for key in requested(Path(arguments.record)):
-            passed = CHECKS[key](Path(arguments.gds), Path(arguments.record)) and passed
+        # Read every input before printing, so that an unreadable one prints nothing on stdout
+        gds = Path(arguments.gds)
+        record = Path(arguments.record) if arguments.record else None
+        inputs = {key: CHECKS[key][0](record) for key in requested(record)} if record else {}
+        layout, top = read_layout(gds)
+        print(f"check: {gds}, top cell {top.name}, " + (f"record {record}" if record else "no record, so no ring check"))
+
+        # Run the MIM check, then the checks that the record asks for
+        failed = [] if check_mim(layout, top) else ["mim"]
+        for key, entries in inputs.items():
+            if not CHECKS[key][1](layout, top, entries):
+                failed.append(key)
     except InputError as error:
         print(f"check: {error}", file=sys.stderr)
         return 2
@@ -386,7 +482,12 @@ def main(argv: list[str] | None = None) -> int:
         reason = str(error).splitlines()[0] if str(error) else ""
         print(f"check: crashed: {type(error).__name__}: {reason}", file=sys.stderr)
         return 2
-    return 0 if passed else 1
+    names = ["mim", *inputs]
+    if failed:
+        print(f"check: fail in {' and '.join(failed)}")
+        return 1
+    print(f"check: pass, {' and '.join(names)}")
+    return 0
 
 
 if __name__ == "__main__":
