@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 import bias_cell
+import nodesets
 from bias_cell import BenchError, one_line, reading
 from vilma import simulate
 
@@ -34,10 +35,10 @@ def sweep_count() -> int:
     return round(POINTS_PER_DECADE * math.log10(STOP_HZ / START_HZ)) + 1
 
 
-def deck(settings: bias_cell.Settings, record: dict) -> str:
-    """Return the loop deck with the operating point and the loop-gain sweep."""
+def circuit(settings: bias_cell.Settings, record: dict) -> list[str]:
+    """Return the loop circuit from its title line up to its control section."""
     nets = BROKEN_NETS
-    lines = [
+    return [
         f"* {bias_cell.CELL} common-mode loop bench at {settings.corner}",
         f".include {settings.header}",
         f".include {settings.netlist}",
@@ -49,8 +50,13 @@ def deck(settings: bias_cell.Settings, record: dict) -> str:
         f"Cbreak_p {nets['sense_p']} bench_drive {BREAK_FARAD!r}",
         f"Cbreak_n {nets['sense_n']} bench_drive {BREAK_FARAD!r}",
         "Vdrive bench_drive 0 dc 0 ac 1",
-        "",
-        ".control",
+    ]
+
+
+def control() -> list[str]:
+    """Return the control lines of the operating point and the loop-gain sweep."""
+    nets = BROKEN_NETS
+    lines = [
         "* Operating point with the loop closed through the inductors",
         "op",
         f"let output_p = v({nets['out_p']})",
@@ -72,8 +78,7 @@ def deck(settings: bias_cell.Settings, record: dict) -> str:
             f"print loop_real_{index}",
             f"print loop_imaginary_{index}",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def cm_error(output_p: float, output_n: float, vdd: float, target_v: float) -> float:
@@ -169,16 +174,17 @@ def main(argv: list[str] | None = None) -> int:
     try:
         settings = bias_cell.read_settings()
         record = bias_cell.load_record(Path(arguments.record), Path(arguments.vga_record))
+        nodes = nodesets.named_nets(settings.netlist, bias_cell.CELL, BROKEN_NETS, bias_cell.INSTANCE)
     except BenchError as error:
         print(f"bias_loop: {one_line(error)}", file=sys.stderr)
         return 2
     sample = f", sample {settings.seed}" if settings.seed else ""
     print(f"bias_loop: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, common-mode target {settings.vdd - record['levels']['target_v']:.4f} V")
 
-    # Run the operating point and the sweep in one deck, so that a mismatch sample holds across both
-    print(f"bias_loop: running the operating point and the loop-gain sweep in ngspice in {settings.folder}")
+    # Run the operating point and the sweep in one deck, so that a mismatch sample holds across both, from the first solution
+    print("bias_loop: running the operating point and the loop-gain sweep, the operating point alone first")
     try:
-        printed = simulate.run(deck(settings, record), settings.folder, timeout=SIMULATION_TIMEOUT_S)
+        printed = nodesets.run(circuit(settings, record), [], control(), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_loop")
         result, notes = figures(printed, record, settings.vdd)
     except simulate.SimulationError as error:
         print(f"bias_loop: {one_line(error)}", file=sys.stderr)

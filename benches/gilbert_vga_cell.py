@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import nodesets
 from run_settings import BenchError, Settings, one_line, read_settings, reading
 from vilma import simulate
 
@@ -189,8 +190,8 @@ def line_drive(drive: str) -> tuple[float, float, str]:
     return 0.0, 1.0, "off_base_v"
 
 
-def deck(settings: Settings, record: dict, transistors: list[Transistor]) -> str:
-    """Return the bench deck with every state in its control section."""
+def circuit(settings: Settings, record: dict) -> list[str]:
+    """Return the bench circuit from its title line up to its control section."""
     levels, load, reference, choice = record["levels"], record["load"], record["reference"], record["choice"]
     share = record["dc_share"]
     side_gain = reference["side_gain"]
@@ -268,16 +269,27 @@ def deck(settings: Settings, record: dict, transistors: list[Transistor]) -> str
             f"Ccouple_{side} bench_out_{side} bench_port_{side} {COUPLING_F!r}",
             f"Rport_{side} bench_port_{side} 0 {load['port_ohm']!r}",
         ]
-    lines += ["", ".control"]
+    return lines
+
+
+def state_lines(state: State, levels: dict) -> list[str]:
+    """Return the control lines that set both quad lines for a state."""
+    lines = [f"* State {state.name}: {state.words}"]
+    for line, drive in (("quad_p", state.quad_p), ("quad_n", state.quad_n)):
+        replica, level, key = line_drive(drive)
+        lines += [
+            f"alter V{line}_level dc = {levels[key]!r}",
+            f"alter E{line}_replica gain = {replica!r}",
+            f"alter E{line}_level gain = {level!r}",
+        ]
+    return lines
+
+
+def control(record: dict, transistors: list[Transistor]) -> list[str]:
+    """Return the control lines that run every state."""
+    lines = []
     for state in STATES:
-        lines.append(f"* State {state.name}: {state.words}")
-        for line, drive in (("quad_p", state.quad_p), ("quad_n", state.quad_n)):
-            replica, level, key = line_drive(drive)
-            lines += [
-                f"alter V{line}_level dc = {levels[key]!r}",
-                f"alter E{line}_replica gain = {replica!r}",
-                f"alter E{line}_level gain = {level!r}",
-            ]
+        lines += state_lines(state, record["levels"])
         if state.operating_point:
             lines.append("op")
             readings = [
@@ -295,8 +307,7 @@ def deck(settings: Settings, record: dict, transistors: list[Transistor]) -> str
             f"let gain_{state.name} = db((v(bench_out_p) - v(bench_out_n)) / (v(bench_in_p) - v(bench_in_n)))",
             f"print gain_{state.name}",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def figures(printed: dict, transistors: list[Transistor]) -> tuple[dict, list[str]]:
@@ -371,6 +382,7 @@ def main(argv: list[str] | None = None) -> int:
         settings = read_settings(corner_required=False)
         record = load_record(Path(arguments.record))
         transistors = read_cell(settings.netlist)
+        nodes = nodesets.named_nets(settings.netlist, CELL, BENCH_NETS, INSTANCE)
     except BenchError as error:
         print(f"gilbert_vga_cell: {one_line(error)}", file=sys.stderr)
         return 2
@@ -378,10 +390,18 @@ def main(argv: list[str] | None = None) -> int:
     print(f"gilbert_vga_cell: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, maximum-gain DC share {record['dc_share']:.4f}")
     print(f"gilbert_vga_cell: {len(transistors)} npn13G2 instances read from {settings.netlist}")
 
-    # Run every state in one deck, so that a mismatch sample holds across the states
-    print(f"gilbert_vga_cell: running {len(STATES)} states in ngspice in {settings.folder}")
+    # Run every state in one deck, so that a mismatch sample holds across the states, from the first state's solution
+    print(f"gilbert_vga_cell: running {len(STATES)} states, the first one's operating point first")
     try:
-        printed = simulate.run(deck(settings, record, transistors), settings.folder, timeout=SIMULATION_TIMEOUT_S)
+        printed = nodesets.run(
+            circuit(settings, record),
+            state_lines(STATES[0], record["levels"]),
+            control(record, transistors),
+            nodes,
+            settings.folder,
+            SIMULATION_TIMEOUT_S,
+            "gilbert_vga_cell",
+        )
         result, notes = figures(printed, transistors)
     except simulate.SimulationError as error:
         print(f"gilbert_vga_cell: {one_line(error)}", file=sys.stderr)

@@ -48,7 +48,8 @@ def stub(in_phase_gain: float, quadrature_gain: float, element: str, ports: list
     """
     branch = {
         "inductor": f"Lquadrature quadrature gnd {INDUCTANCE_H!r}",
-        "capacitor": f"Cquadrature quadrature gnd {CAPACITANCE_F!r}",
+        # Hold the capacitor's node with 1 GOhm in DC, since KLU finds no operating point for a floating node
+        "capacitor": f"Cquadrature quadrature gnd {CAPACITANCE_F!r}\nRquadrature_dc quadrature gnd 1e9",
         "resistor": f"Rquadrature quadrature gnd {RESISTANCE_OHM!r}",
         "resistor_inductor": (
             f"Rquadrature quadrature gnd {RESISTANCE_OHM!r}\n"
