@@ -28,7 +28,7 @@ $(HDL21_VENV)/.done: generators/requirements.txt
 	touch $@
 
 # Size every cell and print its budgets per corner
-sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json
+sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json build/sizing/matching.json
 
 build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga_input.json vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
 	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --vga-input netlist/gilbert_vga_input.json --output $@
@@ -38,6 +38,10 @@ build/sizing/gilbert_vga.json: build/sizing/polyphase.json vilma/sizing/vga.py v
 
 build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma/simulate.py
 	$(PY) -m vilma.sizing.bias --limits $(LIMITS) --vga build/sizing/gilbert_vga.json --output $@
+
+# Predict the modulator's mismatch from every cell, with each source's part
+build/sizing/matching.json: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json $(SPEC) $(LIMITS) vilma/sizing/matching.py vilma/sizing/vga.py vilma/sizing/bias.py vilma/sizing/polyphase.py vilma/simulate.py
+	$(PY) -m vilma.sizing.matching --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --vga build/sizing/gilbert_vga.json --bias build/sizing/bias.json --output $@
 
 # Generate the schematic netlists and the VGA's input admittance; sign-off compares them with the committed ones
 netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json build/netlist/bias.spice build/netlist/control.spice

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import devices
+import nodesets
 from run_settings import BenchError, Settings, one_line, read_settings, reading
 from vilma import simulate
 
@@ -169,15 +170,20 @@ def sweep_points() -> list[float]:
     return list(range(SWEEP_START_C, SWEEP_STOP_C + 1, SWEEP_STEP_C))
 
 
-def deck(settings: Settings, record: dict, mos: list[devices.Mos]) -> str:
-    """Return the bench deck with the temperature sweep, the operating point and the start-up."""
-    lines = [
+def circuit(settings: Settings, record: dict) -> list[str]:
+    """Return the bench circuit from its title line up to its control section."""
+    return [
         f"* {CELL} cell bench at {settings.corner}",
         f".include {settings.header}",
         f".include {settings.netlist}",
         "",
         *surroundings(settings, record, CLOSED_NETS),
-        ".control",
+    ]
+
+
+def control(probed: list) -> list[str]:
+    """Return the control lines of the temperature sweep, the operating point and the start-up."""
+    lines = [
         "* Sweep temperature before the transient: after one, ngspice 45 gives this sweep",
         "* about 0.8 % under operating points run at the same temperatures",
         f"dc temp {SWEEP_START_C} {SWEEP_STOP_C} {SWEEP_STEP_C}",
@@ -197,7 +203,7 @@ def deck(settings: Settings, record: dict, mos: list[devices.Mos]) -> str:
         "let reference_operating = i(Vreference_i)",
         "print reference_operating",
     ]
-    terminal_lines, _ = devices.print_lines(mos, INSTANCE, CLOSED_NETS)
+    terminal_lines, _ = devices.print_lines(probed, INSTANCE, CLOSED_NETS)
     lines += terminal_lines
     lines += [
         "* Start up from a supply ramp, beginning from the sources' values at time zero.",
@@ -209,8 +215,7 @@ def deck(settings: Settings, record: dict, mos: list[devices.Mos]) -> str:
         "print reference_late",
         "print startup_time",
     ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def off_state_deck(settings: Settings, record: dict) -> str:
@@ -282,10 +287,14 @@ def sweep(printed: dict) -> tuple[list[float], list[float]]:
     return temperatures, [reading(printed, f"sweep_current_{index}") for index in range(len(points))]
 
 
-def voltage_figures(printed: dict, mos: list[devices.Mos], nets: dict[str, str]) -> tuple[dict, list[str]]:
-    """Return the largest terminal voltage per family with the device that sets it."""
+def voltage_figures(printed: dict, probed: list, nets: dict[str, str]) -> tuple[dict, list[str]]:
+    """Return the largest terminal voltage per MOS family and the largest VCE, each with the device that sets it.
+
+    probed is the list of devices whose terminals the deck prints, the npn13G2 among them.
+    """
     try:
-        found = devices.largest(mos, printed, nets)
+        found = devices.largest(probed, printed, nets)
+        vce, hbt = devices.largest_vce(probed, printed, nets)
     except devices.DeviceError as error:
         raise simulate.SimulationError(str(error)) from None
     result, notes = {}, []
@@ -296,13 +305,17 @@ def voltage_figures(printed: dict, mos: list[devices.Mos], nets: dict[str, str])
         if not math.isfinite(volts):
             raise simulate.SimulationError(f"the {family} voltage on {name} is {volts}")
         result[f"{family}_voltage_max_v"] = volts
-        device = next(device for device in mos if device.name == name)
+        device = next(device for device in probed if device.name == name)
         terminals = ", ".join(f"{label} {net}" for label, net in zip(("drain", "gate", "source", "bulk"), device.terminals))
         notes.append(f"largest {family} terminal voltage {volts:.4f} V on {name} {device.model} ({terminals})")
+    if not math.isfinite(vce):
+        raise simulate.SimulationError(f"the VCE of {hbt.name} is {vce}")
+    result["vce_max_v"] = vce
+    notes.append(f"largest VCE {vce:.4f} V on {hbt.name} (collector {hbt.collector}, emitter {hbt.emitter})")
     return result, notes
 
 
-def figures(printed: dict, mos: list[devices.Mos], record: dict, corner: str, held: dict) -> tuple[dict, list[str], list[str]]:
+def figures(printed: dict, probed: list, record: dict, corner: str, held: dict) -> tuple[dict, list[str], list[str]]:
     """Return the figures, the progress notes and the notes for stderr; the start-up is the worse of both runs."""
     # Compare the sweep with the record's nominal
     nominal = nominal_current(record, corner)
@@ -326,7 +339,7 @@ def figures(printed: dict, mos: list[devices.Mos], record: dict, corner: str, he
     if start > 0.1 * operating:
         raise simulate.SimulationError(f"the off-state run began with {start * 1e6:.3f} uA, so the core was not held off")
     notes.append(f"reference {held_late * 1e6:.3f} uA {OFF_STATE_STOP_S * 1e6:g} us after the core was held off at full supply")
-    voltages, errors = voltage_figures(printed, mos, CLOSED_NETS)
+    voltages, errors = voltage_figures(printed, probed, CLOSED_NETS)
     result = {
         "reference_error_pct": error,
         "startup_ratio": startup_figure(late, held_late, operating),
@@ -340,7 +353,7 @@ def main(argv: list[str] | None = None) -> int:
         prog=".venv/bin/python benches/bias_cell.py",
         description=(
             "Measure the bias cell alone under sign-off: reference error over temperature, start-up and the "
-            "largest MOS terminal voltage of each family. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+            "largest MOS terminal voltage of each family and the largest VCE of any npn13G2. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
             "SIGNOFF_VDD and SIGNOFF_CORNER; exits non-zero with one line on stderr and no figure when an input "
             "or a simulation fails."
         ),
@@ -355,26 +368,31 @@ def main(argv: list[str] | None = None) -> int:
         record = load_record(Path(arguments.record), Path(arguments.vga_record))
         nominal = nominal_current(record, settings.corner)
         mos = devices.read_mos(settings.netlist, CELL, PORTS)
-        # Require both MOS families, as the schematic holds both
+        hbts = devices.read_hbt(settings.netlist, CELL, PORTS)
+        # Require both MOS families and the HBTs, as the schematic holds them
         families = {device.family for device in mos}
         for family in ("hv", "lv"):
             if family not in families:
                 raise BenchError(f"the subcircuit {CELL} in {settings.netlist} holds no {family} MOS")
+        if not hbts:
+            raise BenchError(f"the subcircuit {CELL} in {settings.netlist} holds no npn13G2")
         check_off_state_nets(settings.netlist)
+        nodes = nodesets.named_nets(settings.netlist, CELL, CLOSED_NETS, INSTANCE)
     except (BenchError, devices.DeviceError) as error:
         print(f"bias_cell: {one_line(error)}", file=sys.stderr)
         return 2
     sample = f", sample {settings.seed}" if settings.seed else ""
     print(f"bias_cell: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, nominal reference {nominal * 1e6:.3f} uA")
-    print(f"bias_cell: {len(mos)} MOS read from {settings.netlist}")
+    print(f"bias_cell: {len(mos)} MOS and {len(hbts)} npn13G2 read from {settings.netlist}")
+    probed = mos + hbts
 
-    # Run all analyses in one deck, so that a mismatch sample holds across them
-    print(f"bias_cell: running the temperature sweep, operating point and start-up in ngspice in {settings.folder}")
+    # Run all analyses in one deck from the first operating point's solution, so that a mismatch sample holds across them
+    print("bias_cell: running the temperature sweep, operating point and start-up, the operating point alone first")
     try:
-        printed = simulate.run(deck(settings, record, mos), settings.folder, timeout=SIMULATION_TIMEOUT_S)
+        printed = nodesets.run(circuit(settings, record), [], control(probed), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_cell")
         print("bias_cell: running the start-up from the off state at full supply")
         held = simulate.run(off_state_deck(settings, record), settings.folder / "off_state", timeout=SIMULATION_TIMEOUT_S)
-        result, notes, errors = figures(printed, mos, record, settings.corner, held)
+        result, notes, errors = figures(printed, probed, record, settings.corner, held)
     except simulate.SimulationError as error:
         print(f"bias_cell: {one_line(error)}", file=sys.stderr)
         return 1

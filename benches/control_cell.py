@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import devices
+import nodesets
 from run_settings import BenchError, one_line, read_settings, reading
 from vilma import kit, simulate
 
@@ -59,10 +60,16 @@ class Record:
     steering_repeats: int
     path_current_a: float
     typical_path_current_a: float
+    state2_share: float
 
     @property
     def points(self) -> int:
         return int(round(self.full_scale_v / self.step_v)) + 1
+
+    @property
+    def state2_v(self) -> float:
+        """Return the control voltage that gives state 2's DC share on the sizing's tt curve."""
+        return control_voltage(self.shares_tt, self.step_v, self.state2_share)
 
 
 @dataclass(frozen=True)
@@ -126,6 +133,7 @@ def load_records(bias_path: Path, vga_path: Path, corner: str) -> Record:
         steering_nx = whole(number(choice["steering_nx"], f"choice.steering_nx of {vga_path}"), f"choice.steering_nx of {vga_path}")
         steering_repeats = whole(number(choice["steering_repeats"], f"choice.steering_repeats of {vga_path}"), f"choice.steering_repeats of {vga_path}")
         currents = {entry["corner"]: entry["path_current_ma"] for entry in vga["corners"]}
+        state2_share = number(vga["shares"]["state2"]["dc_share"], f"shares.state2.dc_share of {vga_path}")
     except KeyError as error:
         raise BenchError(f"the VGA sizing record {vga_path} has no {error.args[0]}; run make sizing") from None
     except TypeError:
@@ -149,21 +157,41 @@ def load_records(bias_path: Path, vga_path: Path, corner: str) -> Record:
     steps = full_scale_v / step_v
     if abs(steps - round(steps)) > 1e-6:
         raise BenchError(f"the full scale {full_scale_v} V of {bias_path} is not a whole number of {step_v} V steps")
-    record = Record(off_v, replica_v, reference_a, full_scale_v, step_v, shares_tt, steering_nx, steering_repeats, path_current_a, typical_path_current_a)
+    if not 0 < state2_share < 1:
+        raise BenchError(f"the state-2 DC share {state2_share} of {vga_path} is not between 0 and 1")
+    record = Record(
+        off_v, replica_v, reference_a, full_scale_v, step_v, shares_tt, steering_nx, steering_repeats, path_current_a, typical_path_current_a, state2_share,
+    )
     if len(shares_tt) != record.points:
         raise BenchError(f"the sizing curve of {bias_path} has {len(shares_tt)} points, not {record.points}")
+    # Check that state 2 lies on the tt curve
+    control_voltage(shares_tt, step_v, state2_share)
     return record
 
 
-def read_cell(path: Path) -> list[devices.Mos]:
-    """Return every MOS of the cell, after checking its ports."""
+def control_voltage(shares: tuple[float, ...], step_v: float, share: float) -> float:
+    """Return the control voltage of a share on a rising curve sampled every step, by linear interpolation."""
+    if any(later <= earlier for earlier, later in zip(shares, shares[1:])):
+        raise BenchError("the sizing's tt share curve does not rise at every step")
+    if not shares[0] <= share <= shares[-1]:
+        raise BenchError(f"the share {share:.4f} lies outside the sizing's tt curve, {shares[0]:.4f} to {shares[-1]:.4f}")
+    index = next(index for index in range(len(shares) - 1) if shares[index + 1] >= share)
+    fraction = (share - shares[index]) / (shares[index + 1] - shares[index])
+    return (index + fraction) * step_v
+
+
+def read_cell(path: Path) -> list:
+    """Return every MOS and every npn13G2 of the cell, after checking its ports."""
     try:
-        found = devices.read_mos(path, CELL, PORTS)
+        mos = devices.read_mos(path, CELL, PORTS)
+        hbts = devices.read_hbt(path, CELL, PORTS)
     except devices.DeviceError as error:
         raise BenchError(one_line(error)) from None
-    if not found:
+    if not mos:
         raise BenchError(f"the subcircuit {CELL} in {path} holds no MOS")
-    return found
+    if not hbts:
+        raise BenchError(f"the subcircuit {CELL} in {path} holds no npn13G2")
+    return mos + hbts
 
 
 def snapshot(netlist: Path, folder: Path) -> Path:
@@ -217,7 +245,10 @@ def typical_header(folder: Path) -> Path:
 
 
 def steering_lines(path: str, record: Record, run: Run) -> list[str]:
-    """Return one path's quad and dump devices on ideal tails, each line's collectors on a source."""
+    """Return one path's quad and dump devices on ideal tails, each line's collectors on a source.
+
+    The stand-ins carry no mismatch (mm_ok=0), so that a mismatch sample measures the control cell alone.
+    """
     lines = []
     for group in ("p", "n", "dump"):
         lines.append(f"Vcollector_{path}_{group} bench_collector_{path}_{group} 0 {run.vdd - COLLECTOR_DROP_V!r}")
@@ -227,7 +258,7 @@ def steering_lines(path: str, record: Record, run: Run) -> list[str]:
             base = BENCH_NETS[f"dump_{path}" if group == "dump" else f"quad_{path}_{group}"]
             for repeat in range(record.steering_repeats):
                 lines.append(
-                    f"Xsteer_{path}_{half}_{group}_{repeat} bench_collector_{path}_{group} {base} {emitter} 0 npn13G2 Nx={record.steering_nx}"
+                    f"Xsteer_{path}_{half}_{group}_{repeat} bench_collector_{path}_{group} {base} {emitter} 0 npn13G2 Nx={record.steering_nx} mm_ok=0"
                 )
         lines.append(f"Itail_{path}_{half} {emitter} 0 {run.path_current_a / 2!r}")
     return lines
@@ -238,8 +269,9 @@ def renamed(lines: list[str], sign: str) -> list[str]:
     return [re.sub(rf"\b({devices.PREFIX}\d+)\b", rf"{sign}_\1", line) for line in lines]
 
 
-def deck(run: Run, netlist: Path, record: Record, found: list[devices.Mos], gain: float) -> str:
-    """Return the bench deck: both signs' sweeps and full-scale operating points."""
+def deck(run: Run, netlist: Path, record: Record, found: list, gain: float) -> tuple[list[str], list[str]]:
+    """Return the bench's circuit up to its control section, and its control lines: both signs' sweeps,
+    full-scale operating points and the state-2 share."""
     nets = " ".join(BENCH_NETS[port] for port in PORTS)
     vdd = run.vdd
     lines = [
@@ -271,9 +303,8 @@ def deck(run: Run, netlist: Path, record: Record, found: list[devices.Mos], gain
         "",
         "* Cell under test",
         f"{INSTANCE} {nets} {CELL}",
-        "",
-        ".control",
     ]
+    circuit, lines = lines, []
     total = "(i(Vcollector_i_p) + i(Vcollector_i_n) + i(Vcollector_i_dump))"
     for sign, (high, selected, other) in SIGNS.items():
         lines += [
@@ -297,8 +328,17 @@ def deck(run: Run, netlist: Path, record: Record, found: list[devices.Mos], gain
     for sign, (high, _, _) in SIGNS.items():
         lines += [f"* Operating point at full scale, {sign} sign", f"alter Vsi dc = {vdd if high else 0.0!r}", "op"]
         lines += renamed(terminals, sign)
-    lines += ["let rppd_current = i(Vreference_sense)", "print rppd_current", ".endc", ".end", ""]
-    return "\n".join(lines)
+    selected = SIGNS["positive"][1]
+    lines += [
+        "* Share at the state-2 control voltage, positive sign",
+        f"alter Vsi dc = {vdd!r}",
+        f"alter Vwi dc = {record.state2_v!r}",
+        "op",
+        f"let share_state2 = i(Vcollector_i_{selected}) / {total}",
+        "print share_state2",
+    ]
+    lines += ["let rppd_current = i(Vreference_sense)", "print rppd_current"]
+    return circuit, lines
 
 
 def curves(printed: dict, record: Record) -> tuple[dict, dict]:
@@ -355,30 +395,39 @@ def share_figures(shares: dict, typical: dict, spacings: dict, step_v: float) ->
     return result, notes
 
 
-def voltage_figure(found: list[devices.Mos], printed: dict) -> tuple[float, list[str]]:
-    """Return the largest voltage across any MOS over both signs' operating points.
+def voltage_figure(found: list, printed: dict) -> tuple[float, float, list[str]]:
+    """Return the largest voltage across any MOS and the largest VCE of any npn13G2 over both signs' operating points.
 
-    The figure takes every family; the cell holds only hv devices, and an lv one would show in the notes.
+    The MOS figure takes every family; the cell holds only hv devices, and an lv one would show in the notes.
     """
-    best, notes = None, []
+    best, vce_best, notes = None, None, []
     for sign in SIGNS:
         values = {name[len(sign) + 1 :]: value for name, value in printed.items() if name.startswith(f"{sign}_{devices.PREFIX}")}
         try:
             families = devices.largest(found, values, BENCH_NETS)
+            vce, hbt = devices.largest_vce(found, values, BENCH_NETS)
         except devices.DeviceError as error:
             raise simulate.SimulationError(one_line(error)) from None
+        if not math.isfinite(vce):
+            raise simulate.SimulationError(f"the {sign} operating point gives a VCE of {vce} V on {hbt.name}")
+        notes.append(f"largest VCE at full scale, {sign} sign: {vce:.4f} V on {hbt.name} (collector {hbt.collector}, emitter {hbt.emitter})")
+        if vce_best is None or vce > vce_best:
+            vce_best = vce
         for family, (volts, name) in sorted(families.items()):
             if not math.isfinite(volts):
                 raise simulate.SimulationError(f"the {sign} operating point gives {volts} V across {name}")
             notes.append(f"largest {family} MOS voltage at full scale, {sign} sign: {volts:.4f} V on {name}")
             if best is None or volts > best:
                 best = volts
-    return best, notes
+    return best, vce_best, notes
 
 
 def simulate_run(run: Run, netlist: Path, record: Record, found: list, gain: float, folder: Path) -> dict:
     print(f"{CELL}_cell: running the {run.name} sweeps and operating points in ngspice in {folder}")
-    return simulate.run(deck(run, netlist, record, found, gain), folder, timeout=SIMULATION_TIMEOUT_S)
+    circuit, control = deck(run, netlist, record, found, gain)
+    # Give this bench no nodesets: with them KLU finds no operating point in the extracted cell's sweeps,
+    # and the default solver that the run then falls back on takes 2 minutes where KLU alone takes 4 s
+    return simulate.run(nodesets.bench_deck(circuit, control), folder, timeout=SIMULATION_TIMEOUT_S)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -386,7 +435,7 @@ def main(argv: list[str] | None = None) -> int:
         prog=".venv/bin/python benches/control_cell.py",
         description=(
             "Measure the control cell alone under sign-off: share at 0 V and at full scale, deviation from "
-            "tt, smallest rise, quad line spacing and the largest MOS voltage. Reads SIGNOFF_DIR, SIGNOFF_HEADER, "
+            "tt, smallest rise, quad line spacing, the share at state 2, the largest MOS voltage and the largest VCE. Reads SIGNOFF_DIR, SIGNOFF_HEADER, "
             "SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER; exits non-zero with one line on stderr and no "
             "figure when an input or a simulation fails."
         ),
@@ -407,7 +456,9 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     sample = f", sample {settings.seed}" if settings.seed else ""
     print(f"{CELL}_cell: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, path current {record.path_current_a * 1e3:.4f} mA")
-    print(f"{CELL}_cell: {len(found)} MOS read from {settings.netlist}")
+    print(f"{CELL}_cell: {sum(isinstance(device, devices.Mos) for device in found)} MOS and "
+          f"{sum(isinstance(device, devices.Hbt) for device in found)} npn13G2 read from {settings.netlist}")
+    print(f"{CELL}_cell: state 2 at {record.state2_v:.4f} V for a DC share of {record.state2_share:.4f}")
 
     try:
         # Measure the reference rppd at tt, which sets the sinks' gain
@@ -428,7 +479,8 @@ def main(argv: list[str] | None = None) -> int:
         shares, spacings = curves(printed["corner"], record)
         typical, _ = curves(printed["typical"], record)
         result, notes = share_figures(shares, typical, spacings, record.step_v)
-        voltage, voltage_notes = voltage_figure(found, printed["corner"])
+        voltage, vce, voltage_notes = voltage_figure(found, printed["corner"])
+        share_state2 = reading(printed["corner"], "share_state2")
         sink = gain * reading(printed["corner"], "rppd_current")
     except simulate.SimulationError as error:
         print(f"{CELL}_cell: {one_line(error)}", file=sys.stderr)
@@ -439,6 +491,8 @@ def main(argv: list[str] | None = None) -> int:
     for note in notes + voltage_notes:
         print(f"{CELL}_cell: {note}")
     result["hv_voltage_max_v"] = voltage
+    result["vce_max_v"] = vce
+    result["share_state2"] = share_state2
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,4 +1,4 @@
-"""MOS terminal voltages of a cell."""
+"""Device terminal voltages of a cell."""
 
 import re
 from dataclasses import dataclass
@@ -11,6 +11,9 @@ FAMILIES = {
     "sg13_hv_nmos": "hv",
     "sg13_hv_pmos": "hv",
 }
+
+# Kit HBT models, read for the collector-emitter voltage
+HBTS = {"npn13g2"}
 
 # Prefix of the vectors that hold the terminal voltages
 PREFIX = "terminal_"
@@ -47,6 +50,24 @@ class Mos:
     @property
     def bulk(self) -> str:
         return self.terminals[3]
+
+
+@dataclass(frozen=True)
+class Hbt:
+    """One npn13G2, its collector, base, emitter and substrate named as seen from the cell."""
+
+    name: str
+    model: str
+    terminals: tuple[str, str, str, str]
+    family: str = "hbt"
+
+    @property
+    def collector(self) -> str:
+        return self.terminals[0]
+
+    @property
+    def emitter(self) -> str:
+        return self.terminals[2]
 
 
 def logical_lines(text: str) -> list[str]:
@@ -124,8 +145,20 @@ def mos_of(line: str, tokens: list[str]) -> tuple[str, tuple[str, str, str, str]
     return positional[4], tuple(positional[:4])
 
 
-def read_devices(cells: dict, cell: str, path: str, mapping: dict[str, str], prefix: str) -> list[Mos]:
-    """Return every MOS of one subcircuit and of the netlist's subcircuits under it."""
+def hbt_of(line: str, tokens: list[str]) -> tuple[str, tuple[str, str, str, str]] | None:
+    """Return the model and four nets of an npn13G2 line, or None for any other device."""
+    if tokens[0][0] != "x" or not any(token in HBTS for token in tokens[1:]):
+        return None
+    # Take the nets and model in front of the first parameter
+    first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    positional = tokens[1:first]
+    if len(positional) != 5 or positional[-1] not in HBTS:
+        raise DeviceError(f"the HBT line '{line}' does not give collector, base, emitter, substrate and a model")
+    return positional[4], tuple(positional[:4])
+
+
+def read_devices(cells: dict, cell: str, path: str, mapping: dict[str, str], prefix: str, kind: str = "mos") -> list:
+    """Return every MOS, or every HBT, of one subcircuit and of the netlist's subcircuits under it."""
     ports, body = cells[cell]
     devices, depth = [], 0
 
@@ -147,8 +180,15 @@ def read_devices(cells: dict, cell: str, path: str, mapping: dict[str, str], pre
             continue
         found = mos_of(line, tokens)
         if found:
-            model, nets = found
-            devices.append(Mos(name=prefix + line.split()[0], model=model, family=FAMILIES[model], terminals=tuple(local(net) for net in nets)))
+            if kind == "mos":
+                model, nets = found
+                devices.append(Mos(name=prefix + line.split()[0], model=model, family=FAMILIES[model], terminals=tuple(local(net) for net in nets)))
+            continue
+        found = hbt_of(line, tokens)
+        if found:
+            if kind == "hbt":
+                model, nets = found
+                devices.append(Hbt(name=prefix + line.split()[0], model=model, terminals=tuple(local(net) for net in nets)))
             continue
         # Descend into a subcircuit of this netlist, whose name ends the instance's nets
         positional = [token for token in tokens[1:] if "=" not in token]
@@ -160,7 +200,7 @@ def read_devices(cells: dict, cell: str, path: str, mapping: dict[str, str], pre
                 raise DeviceError(f"the instance '{line}' gives {len(nets)} nets to the {len(child_ports)} ports of {child}")
             instance = tokens[0]
             child_mapping = dict(zip(child_ports, (local(net) for net in nets)))
-            devices += read_devices(cells, child, f"{path}{instance}.", child_mapping, f"{prefix}{line.split()[0]}.")
+            devices += read_devices(cells, child, f"{path}{instance}.", child_mapping, f"{prefix}{line.split()[0]}.", kind)
     return devices
 
 
@@ -170,6 +210,15 @@ def read_mos(path: Path, cell: str, ports) -> list[Mos]:
     A terminal on a port is named by the port, one inside the cell by its net and, under a nested
     subcircuit, by the instance path down to it, so "x1.n" is net n of instance x1.
     """
+    return read_kind(path, cell, ports, "mos")
+
+
+def read_hbt(path: Path, cell: str, ports) -> list[Hbt]:
+    """Return every npn13G2 of a cell's subcircuit after checking its ports, named as read_mos names them."""
+    return read_kind(path, cell, ports, "hbt")
+
+
+def read_kind(path: Path, cell: str, ports, kind: str) -> list:
     try:
         text = Path(path).read_text(errors="strict")
     except (OSError, UnicodeDecodeError) as error:
@@ -182,7 +231,7 @@ def read_mos(path: Path, cell: str, ports) -> list[Mos]:
     wanted = tuple(port.lower() for port in ports)
     if found != wanted:
         raise DeviceError(f"the ports of {cell} in {path} are {' '.join(found)}, not {' '.join(wanted)}")
-    return read_devices(cells, cell, "", {port: port for port in wanted}, "")
+    return read_devices(cells, cell, "", {port: port for port in wanted}, "", kind)
 
 
 def probe(net: str, instance: str, port_nets: dict[str, str]) -> str | None:
@@ -216,8 +265,8 @@ def print_lines(devices: list[Mos], instance: str, port_nets: dict[str, str]) ->
     return lines, names
 
 
-def largest(devices: list[Mos], values: dict[str, float], port_nets: dict[str, str]) -> dict[str, tuple[float, str]]:
-    """Return the largest voltage between two terminals of one device per family, with that device."""
+def voltage_reader(devices: list, values: dict[str, float], port_nets: dict[str, str]):
+    """Return a function that gives a terminal net's printed voltage, 0 V for ground."""
     names = net_names(devices, port_nets)
 
     def voltage(net: str) -> float:
@@ -227,11 +276,39 @@ def largest(devices: list[Mos], values: dict[str, float], port_nets: dict[str, s
             raise DeviceError(f"the bench printed no voltage for net {net} ({names[net]})")
         return values[names[net]]
 
+    return voltage
+
+
+def largest(devices: list, values: dict[str, float], port_nets: dict[str, str]) -> dict[str, tuple[float, str]]:
+    """Return the largest voltage between two terminals of one MOS per family, with that device.
+
+    devices is the list that print_lines was given, which may hold HBTs as well.
+    """
+    voltage = voltage_reader(devices, values, port_nets)
+
     result = {}
     for device in devices:
+        # Leave the HBTs to largest_vce
+        if not isinstance(device, Mos):
+            continue
         levels = [voltage(net) for net in device.terminals]
         # Take every pair of the four terminals
         across = max(abs(first - second) for index, first in enumerate(levels) for second in levels[index + 1 :])
         if device.family not in result or across > result[device.family][0]:
             result[device.family] = (across, device.name)
     return result
+
+
+def largest_vce(devices: list, values: dict[str, float], port_nets: dict[str, str]) -> tuple[float, Hbt]:
+    """Return the largest collector-emitter voltage of the HBTs among the printed devices, with that device."""
+    voltage = voltage_reader(devices, values, port_nets)
+    best = None
+    for device in devices:
+        if not isinstance(device, Hbt):
+            continue
+        vce = voltage(device.collector) - voltage(device.emitter)
+        if best is None or vce > best[0]:
+            best = (vce, device)
+    if best is None:
+        raise DeviceError("the bench read no npn13G2")
+    return best

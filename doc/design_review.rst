@@ -1,7 +1,7 @@
 Design review
 =============
 
-The vector-modulator plan was reviewed once before any design work, a second review read the plan and the specification again, and a third worked cases through the change to magnitude by current steering. This page keeps the result of all three. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and its rule stands in the description of that part's open item in ``signoff/pending``.
+The vector-modulator plan was reviewed once before any design work, a second review read the plan and the specification again, a third worked cases through the change to magnitude by current steering, and a fourth worked cases where the cells meet at the top level. A random draw of layout mutants then found one escape. This page keeps the result of all of them. Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and its rule stands in the description of that part's open item in ``signoff/pending``.
 
 First review
 ------------
@@ -43,7 +43,7 @@ First review
    * - 6
      - Tail headroom falls to 0.19 V at slow and cold, where the tail enters triode.
      - high
-     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The bias cell draws each tail as one sg13_hv_nmos of W 922 um and L 1 um, mirrored from a diode of the same length on its own ground port, so that the 12 mA of the tails does not lift the reference's ground. The lower-pair base level comes from an npn13G2 follower whose V_BE adds about 65 mV of drift at -40 degrees, which the VGA's row, with an ideal level, does not see.
+     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The bias cell draws each tail as one sg13_hv_nmos of W 1056 um and L 1 um, mirrored from a diode of the same length on its own ground port, so that the 12 mA of the tails does not lift the reference's ground. The lower-pair base level comes from an sg13_hv_pmos follower whose level rises by about 0.1 V toward vcc at slow_cold, as the replica level does, so the headroom there exceeds the VGA row's, which holds the level fixed (fourth review, row 6).
      - The ``gilbert_vga_tail_headroom`` row at every corner, with ideal tails referred to rppd. The headroom with the bias cell's tails and base level waits for the top-level vce bench, open item ``vilma:unbuilt:bench:vce``.
    * - 7
      - A predistortion diode at full weight lets the lower-pair VCE rise to 1.5 V.
@@ -53,7 +53,7 @@ First review
    * - 8
      - The supply current reaches 16.4 mA at fast and hot with rppd-referred PTAT tails.
      - medium
-     - Temperature-flat tails from a V_BE plus delta V_BE reference in the bias cell. The bias sizing prints the whole modulator's supply at every corner, with each corner's rppd sheet and temperature, the mirror reference branches and the tails' V_DS: 13.98 mA at tt and at most 15.50 mA at sf_split, from ``make sizing`` on 2026-12-23.
+     - Temperature-flat tails from a V_BE plus delta V_BE reference in the bias cell. The bias sizing prints the whole modulator's supply at every corner, with each corner's rppd sheet and temperature, the mirror reference branches and the tails' V_DS: 13.97 mA at tt and at most 15.49 mA at sf_split, from ``make sizing`` on 2026-12-23 with the sg13_hv_pmos lower-base follower.
      - ``tests/test_sizing_bias.py`` (the supply against a hand sum, and the reference over temperature) and the ``bias_reference`` row at every corner. The ``supply_current`` row waits for the top level and its supply bench.
    * - 9
      - With weights bounded to [0, 1], the off path at 90 and 270 degrees can be trimmed only one way.
@@ -135,3 +135,48 @@ A corner probe showed that magnitude by tail current could not hold S21 and IIP3
      - medium
      - ``layout/check.py`` matches every ring that the sizing record places, by its transistor count, and refuses an outer ring standing in for a deleted inner one.
      - ``tests/test_check.py`` (each kind of ring deleted on a copy) and the planted fault ``guard_ring_deleted``.
+
+Review of the top level, the look-up table and the run-time plan
+----------------------------------------------------------------
+
+The fourth review worked cases by hand where the four signed-off cells meet. Its rows on the bleed's place, the output coupling, the run-time allotments and the halved tail belong to the top level, which is not built yet, and their rules stand in the plan and in the open items of ``signoff/pending``. The two rows below were faults in the landed cells and are repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 3
+     - Each translinear replica is one npn13G2 of Nx 1, and one replica pair serves both halves of a path, so the replicas add about 14 % sigma to the share's ratio and the predicted 90th percentile of the RMS phase error reaches about 3.4 degrees against the plan's 2.5.
+     - high
+     - Each replica line is four repeated npn13G2 of Nx 1, and ``vilma/sizing/matching.py`` predicts the modulator's 90th percentile from the VGA's devices, the replicas, the converter's mirrors and the filter's passives together, with each source's part, and gives the control cell an allotment for the share's sigma at state 2. The replicas now run at an eighth of the quad's current density, so their emitter rppd carries more of the quad's I times R term, which moves with the hbt corner while the rppd does not. The share's deviation from its tt curve over the corners therefore rises above its 0.02 budget, and that row stands open in ``signoff/pending`` with its best figure.
+     - ``tests/test_sizing_matching.py`` (each source against a hand calculation, and the control cell's predicted share sigma against a 30-sample ngspice Monte Carlo of its schematic) and the ``control_share_sigma_mc`` row on the extracted cell over 30 mismatch samples.
+   * - 6
+     - The bias cell's lower-base follower is an npn13G2 with its collector on vcc and its emitter 1.6 V under vcc, above the 1.5 V that every HBT must stay under, and no bias or control row reads an HBT.
+     - high
+     - The lower-base level comes from an sg13_hv_pmos source follower in its own well, drawn like the replica level's, fed by four reference units. Its gate-source voltage rises in the cold as the lower pair's V_BE does, so the level tracks the replica level and the tail headroom grows at slow_cold instead of shrinking.
+     - The ``bias_vce`` and ``control_vce`` rows, which read every npn13G2 of each extracted cell for its VCE at every corner, and ``tests/test_bench_bias.py`` and ``tests/test_bench_control.py`` (the reading in both orders and just past 1.45 V).
+
+Layout mutant draw
+------------------
+
+A random draw of nine layout mutants caught seven of the eight that change anything. The escape is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Deleting the TopMetal1 plate of the VGA's quad_n decoupling capacitor passes lvs, because two of its 625 Vmim cuts still touch the feed strip, and passes drc, because the kit's deck checks no Vmim landing.
+     - high
+     - ``layout/check.py`` confirms on every layout that each Vmim cut lies inside a MIM capacitor and wholly on TopMetal1, and that each MIM has cuts. It finds capacitors and transistors by their layers, so a flattened layout reads the same.
+     - ``tests/test_check.py`` (a deleted plate and a shifted cut on a copy of the VGA, both failing, and a flattened copy passing) and ``make check-layouts`` on all four layouts.

@@ -128,6 +128,53 @@ def test_read_mos_takes_both_forms(tmp_path):
     ]
 
 
+def test_read_hbt_takes_the_npn_lines(tmp_path):
+    text = netlist(
+        "Xa out_p loop_out vcc vcc sg13_lv_pmos w=240u l=0.2u",
+        "Xq ref_collector ref_base a_5_n2# gnd npn13G2 Nx=1",
+        "X7 ref_base ref_base gnd gnd npn13g2 nx=1",
+        "Xr vcc a_3_n7# gnd rppd w=0.5u l=20u",
+    )
+    found = devices.read_hbt(write(tmp_path, "cell.spice", text), "bias", bias_cell.PORTS)
+    print(f"read: {found}")
+    assert [(device.name, device.collector, device.emitter) for device in found] == [
+        ("Xq", "ref_collector", "a_5_n2#"),
+        ("X7", "ref_base", "gnd"),
+    ]
+
+
+@pytest.mark.parametrize("line", ["Xq ref_collector ref_base gnd npn13G2 Nx=1", "Xq c b e s t npn13G2 Nx=1"])
+def test_garbled_npn_line_fails(tmp_path, line):
+    path = write(tmp_path, "cell.spice", netlist(line))
+    with pytest.raises(devices.DeviceError, match="HBT line") as error:
+        devices.read_hbt(path, "bias", bias_cell.PORTS)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("large_first", [True, False])
+def test_largest_vce_takes_the_larger_one(large_first):
+    # Give one device 1.4501 V, just past the row's 1.45 V, and the other 0.8 V
+    large = devices.Hbt("Xlarge", "npn13g2", ("node_c", "node_b", "node_e", "gnd"))
+    small = devices.Hbt("Xsmall", "npn13g2", ("node_b", "node_b", "gnd", "gnd"))
+    mos = devices.Mos("Xa", "sg13_hv_nmos", "hv", ("vcc", "node_b", "gnd", "gnd"))
+    found = [large, mos, small] if large_first else [small, mos, large]
+    _, names = devices.print_lines(found, "xdut", NETS)
+    levels = {"node_c": 2.2501, "node_b": 0.8, "node_e": 0.8, "vcc": 3.3}
+    values = {names[net]: volts for net, volts in levels.items()}
+    vce, device = devices.largest_vce(found, values, NETS)
+    print(f"largest VCE {vce:.4f} V on {device.name}")
+    assert (vce, device.name) == (pytest.approx(1.4501), "Xlarge")
+    assert vce > 1.45
+    # Keep the MOS reading apart from the HBTs
+    assert set(devices.largest(found, values, NETS)) == {"hv"}
+
+
+def test_largest_vce_without_npn_fails():
+    found = [devices.Mos("Xa", "sg13_hv_nmos", "hv", ("vcc", "node_b", "gnd", "gnd"))]
+    with pytest.raises(devices.DeviceError, match="no npn13G2"):
+        devices.largest_vce(found, {"terminal_0": 3.3, "terminal_1": 1.0}, NETS)
+
+
 def test_print_lines_quote_inner_nets(tmp_path):
     found = [devices.Mos("M2", "sg13_hv_nmos", "hv", ("a_3_n7#", "vcc", "gnd", "gnd"))]
     lines, names = devices.print_lines(found, "xdut", NETS)
@@ -190,6 +237,7 @@ def test_ports_reordered_fail(tmp_path):
         (["Xr vcc node gnd rppd w=1u l=2u"], "holds no hv MOS"),
         (["Xa node vcc gnd gnd sg13_hv_nmos w=1u l=1u"], "holds no lv MOS"),
         (["Xa node vcc gnd sg13_hv_nmos w=1u l=1u"], "does not give drain"),
+        (["Xa node vcc gnd gnd sg13_hv_nmos w=1u l=1u", "Xb node vcc node vcc sg13_lv_pmos w=1u l=1u"], "holds no npn13G2"),
     ],
 )
 def test_bench_refuses_a_netlist_before_simulating(tmp_path, monkeypatch, capsys, lines, says):
@@ -329,7 +377,7 @@ def test_loop_curve_checks_the_count():
 # Schematic end to end
 
 
-CELL_FIGURES = ("reference_error_pct", "startup_ratio", "hv_voltage_max_v", "lv_voltage_max_v")
+CELL_FIGURES = ("reference_error_pct", "startup_ratio", "hv_voltage_max_v", "lv_voltage_max_v", "vce_max_v")
 LOOP_FIGURES = ("cm_error_mv", "cm_phase_margin_deg", "cm_unity_hz", "cm_loop_gain_db")
 
 
@@ -344,6 +392,8 @@ def test_cell_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, v
     assert figures["startup_ratio"] > 0.95
     assert 0 < figures["hv_voltage_max_v"] <= VDD + 1e-4
     assert 0 < figures["lv_voltage_max_v"] < 1.32
+    # Expect about one V_BE, since no npn13G2 of the cell sits across more than a diode
+    assert 0.6 < figures["vce_max_v"] < 1.0
 
 
 def test_loop_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists):

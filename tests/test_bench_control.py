@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PYTHON = ROOT / ".venv" / "bin" / "python"
 SCRIPT = ROOT / "benches" / "control_cell.py"
 SCHEMATIC = ROOT / "netlist" / "control.spice"
-FIGURES = ("share_low", "share_high", "share_deviation", "share_step_min", "spacing_min_v", "hv_voltage_max_v")
+FIGURES = ("share_low", "share_high", "share_deviation", "share_step_min", "spacing_min_v", "hv_voltage_max_v", "vce_max_v", "share_state2")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # Import the bench and the device reader beside it
@@ -141,6 +141,7 @@ MOS_NETLIST = """\
 .subckt control {ports}
 xone inner wi gnd gnd sg13_hv_nmos w=1u l=0.45u
 xtwo vcc si inner vcc sg13_hv_pmos w=1u l=0.45u
+xreplica quad_i_p quad_i_p emitter gnd npn13g2 nx=1
 .ends control
 """
 
@@ -152,15 +153,66 @@ def test_voltage_takes_the_larger_sign(tmp_path, order):
     found = control_cell.read_cell(path)
     _, names = devices.print_lines(found, control_cell.INSTANCE, control_cell.BENCH_NETS)
     # Put the inner net at 2.9 V at one sign and 0.2 V at the other, with si on vcc
-    values = {"positive": {"inner": 2.9, "vcc": 3.3, "wi": 1.0, "si": 3.3}, "negative": {"inner": 0.2, "vcc": 3.3, "wi": 1.0, "si": 3.3}}
+    values = {
+        "positive": {"inner": 2.9, "vcc": 3.3, "wi": 1.0, "si": 3.3, "quad_i_p": 2.5, "emitter": 1.7},
+        "negative": {"inner": 0.2, "vcc": 3.3, "wi": 1.0, "si": 3.3, "quad_i_p": 2.5, "emitter": 1.7},
+    }
     if order == "negative first":
         values = {"positive": values["negative"], "negative": values["positive"]}
     printed = {f"{sign}_{names[net]}": volts for sign, nets in values.items() for net, volts in nets.items()}
-    voltage, notes = control_cell.voltage_figure(found, printed)
+    voltage, _, notes = control_cell.voltage_figure(found, printed)
     print("\n".join(notes))
     # Take vcc over the inner net at 0.2 V, across xtwo
     assert voltage == pytest.approx(3.1)
     assert any("3.1000 V on xtwo" in note for note in notes)
+
+
+@pytest.mark.parametrize("order", ["positive first", "negative first"])
+def test_vce_takes_the_larger_sign(tmp_path, order):
+    path = tmp_path / "cell.spice"
+    path.write_text(MOS_NETLIST.format(ports=" ".join(control_cell.PORTS)))
+    found = control_cell.read_cell(path)
+    _, names = devices.print_lines(found, control_cell.INSTANCE, control_cell.BENCH_NETS)
+    # Give the replica 1.4501 V at one sign and 0.8 V at the other, just past the row's 1.45 V
+    common = {"inner": 1.0, "vcc": 3.3, "wi": 1.0, "si": 3.3, "emitter": 1.0}
+    values = {"positive": common | {"quad_i_p": 2.4501}, "negative": common | {"quad_i_p": 1.8}}
+    if order == "negative first":
+        values = {"positive": values["negative"], "negative": values["positive"]}
+    printed = {f"{sign}_{names[net]}": volts for sign, nets in values.items() for net, volts in nets.items()}
+    _, vce, notes = control_cell.voltage_figure(found, printed)
+    print("\n".join(notes))
+    assert vce == pytest.approx(1.4501)
+    assert vce > 1.45
+    assert any("1.4501 V on xreplica" in note for note in notes)
+
+
+def test_a_cell_without_npn_is_refused(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join(line for line in MOS_NETLIST.format(ports=" ".join(control_cell.PORTS)).splitlines() if "npn13g2" not in line))
+    with pytest.raises(control_cell.BenchError, match="no npn13G2"):
+        control_cell.read_cell(path)
+
+
+def test_state2_voltage_by_hand():
+    # Interpolate between the points at 0.65 V and 0.70 V of a made-up curve
+    shares = tuple(ramp(0.0, 1.0))
+    assert control_cell.control_voltage(shares, STEP_V, 0.675) == pytest.approx(0.675)
+    curve = tuple(value ** 2 for value in ramp(0.0, 1.0))
+    # Take 0.4 between 0.6 V (0.36) and 0.65 V (0.4225): 0.6 + 0.05 * 0.04 / 0.0625
+    assert control_cell.control_voltage(curve, STEP_V, 0.4) == pytest.approx(0.632)
+
+
+@pytest.mark.parametrize("share", [-0.01, 1.01])
+def test_a_share_off_the_curve_is_refused(share):
+    with pytest.raises(control_cell.BenchError, match="outside"):
+        control_cell.control_voltage(tuple(ramp(0.0, 1.0)), STEP_V, share)
+
+
+def test_a_curve_that_does_not_rise_is_refused():
+    curve = list(ramp(0.0, 1.0))
+    curve[5] = curve[4]
+    with pytest.raises(control_cell.BenchError, match="does not rise"):
+        control_cell.control_voltage(tuple(curve), STEP_V, 0.5)
 
 
 def test_a_missing_terminal_voltage_fails(tmp_path):
@@ -185,6 +237,7 @@ def made_vga_record() -> dict:
     return {
         "choice": {"steering_nx": 2, "steering_repeats": 2},
         "corners": [{"corner": "tt", "path_current_ma": 6.0}, {"corner": "slow_cold", "path_current_ma": 5.5}],
+        "shares": {"state2": {"dc_share": 0.7}},
     }
 
 
@@ -213,6 +266,7 @@ MISSING = [
     ("vga", ("choice", "steering_nx")),
     ("vga", ("choice", "steering_repeats")),
     ("vga", ("corners",)),
+    ("vga", ("shares", "state2", "dc_share")),
 ]
 
 
@@ -313,6 +367,12 @@ def test_schematic_at_tt(tmp_path, vga_record, bias_record, bias_netlists):
     assert figures["share_step_min"] > 0
     assert figures["spacing_min_v"] > 0.4
     assert 0 < figures["hv_voltage_max_v"] <= VDD + 1e-6
+    # Expect the diode-connected replicas to show about one V_BE
+    assert 0.6 < figures["vce_max_v"] < 1.0
+    # Expect the state-2 share near the VGA record's DC share, which a reversed sign would miss
+    state2 = json.loads(Path(vga_record).read_text())["shares"]["state2"]["dc_share"]
+    print(f"schematic at tt: state-2 share {figures['share_state2']:.4f} against {state2:.4f} in the VGA record")
+    assert figures["share_state2"] == pytest.approx(state2, abs=0.03)
 
     # Check by hand that half the control voltage gives half the share, which a factor of 2 would miss
     log = (tmp_path / "run" / "typical" / simulate.LOG).read_text()

@@ -28,9 +28,11 @@ TAIL_V = 0.85
 LOWER_BASE_LOAD_A = 40e-6
 CASCODE_LOAD_A = 20e-6
 
-# Replica current per path: half the quad's current density, since a full-density
+# Replica current per path, under the quad's current density, since a full-density
 # replica would take the supply budget
 REPLICA_CURRENT_A = 375e-6
+# Instances of Nx 1 in each replica line
+REPLICA_REPEATS = 4
 # Scale of the converter's own branches against the replica current
 CONTROL_SCALE = 8
 
@@ -46,7 +48,7 @@ SHARE_DEVIATION = 0.02
 CTAT_LENGTHS_UM = tuple(range(60, 81, 2))
 # Replica emitter resistor candidates by width, at the kit's shortest rppd
 MATCH_LENGTH_UM = 0.5
-MATCH_WIDTHS_UM = (6.0, 8.0, 10.0, 12.0)
+MATCH_WIDTHS_UM = (4.0, 4.5, 5.0, 5.5, 6.0)
 
 # Reference core: instances on the small side and the area ratio of the large side
 REFERENCE_SMALL = 4
@@ -60,6 +62,10 @@ UNIT_PMOS = {"w": 40.0, "l": 8.0, "ng": 4}
 UNIT_NMOS = {"w": 16.0, "l": 16.0, "ng": 2}
 TAIL_DIODE = {"w": 20.0, "l": 1.0, "ng": 2}
 TAIL_FEED_UNITS = 2
+# Lower-base follower at about the replica follower's current density, and the unit feeds
+# that carry its current and the lower pairs' base currents
+BASE_FOLLOWER = {"w": 40.0, "l": 0.5, "ng": 4}
+BASE_FEED_UNITS = 4
 TAIL_INSTANCES = 1
 TAIL_FINGERS = 60
 TAIL_LENGTH_UM = 1.0
@@ -83,11 +89,11 @@ class Sizes:
     off_length_um: float = 100.0
     target_length_um: float = 71.0
     replica_length_um: float = 154.0
-    base_length_um: float = 47.0
+    base_length_um: float = 175.0
     cascode_length_um: float = 12.5
     tail_width_um: float = 460.0
     scale_length_um: float = 80.0
-    match_width_um: float = 8.0
+    match_width_um: float = 5.0
     bleed_reference_width_um: float = 3.2
     control_reference_width_um: float = 5.7
     bleed: dict = field(default_factory=lambda: {"w": 240.0, "l": 0.2, "ng": 24})
@@ -183,11 +189,13 @@ def bias_devices(sizes: Sizes) -> list[dict]:
         *chain("replica_drop", "vcc", "replica_gate", 0.5, sizes.replica_length_um),
         unit_nmos("replica_sink", "replica_gate"),
         mos("replica_follower", hv_p, "tail_ground", "replica_gate", "replica", "replica", 200, 0.5, 20),
+        # Lower-base level from a PMOS follower like the replica's, so that no HBT sits across
+        # 1.6 V and the level tracks the replica level over temperature and process
         *chain("base_drop", "vcc", "base_level", 0.5, sizes.base_length_um),
         unit_nmos("base_sink", "base_level"),
-        npn("base_follower", "vcc", "base_level", "vb"),
+        mos("base_follower", hv_p, "tail_ground", "base_level", "vb", "vb", BASE_FOLLOWER["w"], BASE_FOLLOWER["l"], BASE_FOLLOWER["ng"]),
     ]
-    devices += [unit_nmos(f"base_bias_{index}", "vb") for index in range(3)]
+    devices += [unit_pmos(f"base_feed_{index}", "vb", "ref_gate") for index in range(BASE_FEED_UNITS)]
     devices += chain("cascode_drop", "vcc", "cascode", 2.0, sizes.cascode_length_um)
     devices += [unit_nmos(f"cascode_sink_{index}", "cascode") for index in range(4)]
     # Common-mode loop: the trim resistor sets the loop gain, the capacitor its dominant pole
@@ -261,9 +269,10 @@ def control_path(path: str, sizes: Sizes) -> list[dict]:
         mos(net("clamp_p"), hv_p, "off", net("s_buf"), f"quad_{path}_p", "vcc", 2, 0.45),
         mos(net("clamp_n"), hv_p, "off", net("s_bar"), f"quad_{path}_n", "vcc", 2, 0.45),
     ]
-    # Translinear replica at half the quad's density, with emitter resistors for the rest of its I*R term
+    # Translinear replica at an eighth of the quad's density, with emitter resistors for the rest of its I*R term
+    # Repeat each replica, since one pair serves both halves of the path and its area error does not average
     for line, node in (("p", f"quad_{path}_p"), ("n", f"quad_{path}_n"), ("dump", f"dump_{path}")):
-        devices.append(npn(net(f"replica_{line}"), node, node, net(f"replica_{line}")))
+        devices += [npn(net(f"replica_{line}_{index}"), node, node, net(f"replica_{line}")) for index in range(REPLICA_REPEATS)]
         devices.append(rppd(net(f"match_{line}"), net(f"replica_{line}"), "replica", sizes.match_width_um, MATCH_LENGTH_UM))
     return devices
 

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind you need two commands, run from the rep
 |---|---|
 | `make` | creates both virtual environments, sizes every cell from `specs/c_band.toml` and prints its budgets per corner, writes the netlists under `build/netlist/` and draws the layouts under `build/gds/` |
 | `make test` | runs the tests |
-| `make check-layouts` | checks the drawn layouts against their sizing records with `layout/check.py` |
+| `make check-layouts` | checks every drawn layout's MIM capacitors, and the VGA's substrate rings against its sizing record, with `layout/check.py` |
 
 `make update-netlists` copies the generated netlists and the VGA's input admittance over the committed ones in `netlist/`. Commit them after a change to a generator or to the sizing.
 
@@ -19,6 +19,8 @@ On a fresh machine of the project's kind you need two commands, run from the rep
 The machine provides ngspice 45, Magic, Netgen, KLayout 0.30, Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT`. The project also needs the machine's sign-off command, `signoff`. `signoff run signoff/vector_modulator.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and that is not a sign-off.
 
 The Python packages come from PyPI. `pyproject.toml` lists numpy, scipy, optuna, scikit-rf, spicelib, klayout and pytest for `.venv`. Every ngspice run of the project's own code goes through spicelib's ngspice simulator in `vilma/simulate.py`, one run folder and one thread per run. The generators run in `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0 from `generators/requirements.txt`. Every named package is served, so no substitute is used.
+
+Every ngspice run uses KLU at a pivot tolerance of 0.01, through `.options klu pivrel=0.01` as the deck's last card in `vilma/simulate.py` and through `[spice]` in the sign-off configuration. At the default tolerance of 0.001 the bias sizing's fast_hot sweep finds no operating point and the extracted two-tone bench runs for over 20 minutes, and at 0.1 the extracted control cell finds none. A run of `vilma/simulate.py` that KLU cannot finish is run once more with the default solver and prints a line that says so. `tests/test_solver.py` compares one figure of every bench with KLU and with the default solver, to 0.002 dB on a gain and 0.02 % on a current. The bias cell's bench and loop bench and the VGA cell's bench first run one operating point alone and start the rest from `.nodeset` lines of its named nets (`benches/nodesets.py`). The control cell's bench does not, because from those nodesets KLU finds no operating point in its sweeps.
 
 ## Specification
 
@@ -80,7 +82,7 @@ The hand model of the sizing against the extracted benches leaves S21 about 0.7 
 
 `layout/gilbert_vga.py` draws the record's devices with SG13_dev PCells. Three closed p+ substrate rings on gnd hold the lower pair, the quad with its dump devices, and the cascodes. The steering instances sit in two rows in a mirrored common-centroid order, and the cascodes alternate p and n in a mirrored order. The inputs run on thin Metal5 lines and the outputs on Metal5 tracks spaced from each other, and the four decoupling MIMs fill the right-hand side. The cell measures 130.4 um by 72.8 um.
 
-`layout/check.py` confirms that every substrate ring of the record is drawn, closed and contacted, with the record's count of transistors inside, and that no transistor sits outside a ring. A later top-level check of the I and Q shields joins it there.
+`layout/check.py` confirms that every substrate ring of the record is drawn, closed and contacted, with the record's count of transistors inside, and that no transistor sits outside a ring. On every layout it also confirms that each Vmim cut lies inside a MIM capacitor and wholly on its TopMetal1 plate, and that each MIM has cuts. The kit's DRC deck checks no Vmim landing, and LVS passes while a cut still touches a feed strip, so this check is the one that finds a deleted top plate. It reads transistors and capacitors by their layers, so a flattened layout reads the same. A later top-level check of the I and Q shields joins it there.
 
 ### Results
 
@@ -110,15 +112,17 @@ The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 
 |---|---|---|
 | vcc, gnd | supply | 3.3 V nominal |
 | tail_i_p, tail_i_n, tail_q_p, tail_q_n | output | tail sinks of the two VGAs, 3 mA each at tt, from sg13_hv_nmos of L 1 um |
-| tail_ground | ground | sources of the tails and the replica follower, joined to gnd at the top level |
+| tail_ground | ground | sources of the tails and drains of the replica and lower-base followers, joined to gnd at the top level |
 | bleed_supply | supply | sources of the bleed devices, joined to vcc at the top level |
 | out_p, out_n | output | bleed drains, each an sg13_lv_pmos of W 240 um and L 0.2 um at the output |
 | sense_p, sense_n | input | common-mode sensing through 10 kOhm rppd, joined to the outputs at the top level |
-| vb | output | lower-pair base level 1.6 V under vcc, from an npn13G2 follower |
+| vb | output | lower-pair base level 1.6 V under vcc, from an sg13_hv_pmos follower in its own well |
 | cascode | output | cascode base level 0.25 V under vcc |
 | off | output | off level of the quad lines, 1.7 V under vcc |
 | replica | output | emitter node of the control cell's replicas, 1.6 V under vcc, from an sg13_hv_pmos follower in its own well |
 | reference_i, reference_q | output | reference sinks of the two converters |
+
+The lower-base level and the replica level each come from an sg13_hv_pmos source follower in its own well, whose gate sits a resistor drop under vcc. The lower-base follower carries four reference units less the lower pairs' base currents, at about the replica follower's current density, so the two levels track. No npn13G2 of the cell sits across more than one V_BE. An npn13G2 follower with its collector on vcc would see 1.6 V, over the limit, and its V_BE would pull the level down by 65 mV at -40 degrees, whereas the PMOS follower's gate-source voltage grows in the cold and lifts the level by about 0.1 V at slow_cold, which adds to the tails' headroom.
 
 The common-mode loop compares the mean of the two outputs with a level 0.6 V under vcc in an sg13_hv_nmos pair and drives the bleed gates. Its output current flows through an 80 kOhm rppd into a diode-connected copy of the bleed that a reference copy biases, so that with no correction the bleed carries its nominal 5 mA from the reference, and the loop trims around it. The 80 kOhm sets the loop gain without moving its unity-gain frequency, and a 50 um MIM capacitor from the gate line to vcc sets the dominant pole. Each level line is decoupled to gnd by a 20 um MIM capacitor. The tails and the bleed have their own ground and supply ports, because their 12 mA and 10 mA in the cell's shared wiring lifted the reference's ground by 25 mV in the first extraction and put the reference 6 % off.
 
@@ -126,7 +130,7 @@ The common-mode loop compares the mean of the two outputs with a level 0.6 V und
 
 The cell holds one magnitude converter and one sign selector per path. The converter turns the control voltage wi or wq into a share x of a replica current of 375 uA. A two-stage amplifier with an sg13_hv_pmos input pair, which works down to 0 V, copies the control voltage onto an rppd, and a set of sg13_hv_pmos mirrors scales that current by eight into the selected quad line. The dump line gets the rest of the replica current, made at one eighth scale as a unit less a copy of the share and then scaled up, so that the converter draws little more than the replica current. A small fixed current keeps the share at about 0.006 with the control at 0 V, so the conducting quad line never falls onto the off level.
 
-Each line ends in a diode-connected npn13G2 of Nx 1 whose emitter returns to the bias cell's replica node through a short rppd. The quad and dump devices of the VGA see the same base voltage difference as these replicas, so they split the path current in the replicas' ratio, and the base currents of the VGA come out of each replica in proportion to its share. The sign selector steers the share current into quad_p or quad_n through sg13_hv_pmos switches and clamps the other line to the off level.
+Each line ends in four diode-connected npn13G2 of Nx 1 in parallel, whose joined emitters return to the bias cell's replica node through a short rppd. The four instances are there for matching, because one replica pair serves both halves of a path and the kit gives each instance 10 % sigma of emitter area. The quad and dump devices of the VGA see the same base voltage difference as these replicas, so they split the path current in the replicas' ratio, and the base currents of the VGA come out of each replica in proportion to its share. The sign selector steers the share current into quad_p or quad_n through sg13_hv_pmos switches and clamps the other line to the off level.
 
 | port | direction | description |
 |---|---|---|
@@ -139,7 +143,7 @@ Each line ends in a diode-connected npn13G2 of Nx 1 whose emitter returns to the
 | quad_i_p, quad_i_n, quad_q_p, quad_q_n | output | quad base lines |
 | dump_i, dump_q | output | dump base lines |
 
-The plan asks for replicas at the quad's current density. That would take 750 uA per path and put the supply over its 14.2 mA budget, so the replicas run at half the density and their rppd emitter resistors make up the rest of the quad's I times R term at tt. At the hbt corners the kit's emitter resistance moves and the rppd does not, which the share row below measures.
+The plan asks for replicas at the quad's current density. That would take 750 uA per path and put the supply over its 14.2 mA budget, so the four-instance replicas run at an eighth of the density and their rppd emitter resistors make up the rest of the quad's I times R term at tt. At the hbt corners the kit's emitter resistance moves and the rppd does not, so the share moves from its tt curve by more than its 0.02 budget, and `control_share_deviation` stands open in `signoff/pending`. A single instance per line would meet that row but not the matching budget.
 
 ## Bias and control sizing
 
@@ -149,38 +153,59 @@ The table below is what `make sizing` printed on 2026-12-23, on the schematics. 
 
 | corner | supply | share at 0 V | share at 1.0 V | deviation from tt | least spacing |
 |---|---|---|---|---|---|
-| tt | 13.98 mA | 0.0064 | 0.994 | 0 | 0.79 V |
-| slow_cold | 12.68 mA | 0.0078 | 1.000 | 0.014 | 0.99 V |
-| fast_hot | 15.39 mA | 0.0061 | 0.991 | 0.009 | 0.62 V |
-| sf_split | 15.50 mA | 0.0077 | 0.987 | 0.012 | 0.67 V |
-| fs_split | 12.67 mA | 0.0057 | 0.998 | 0.013 | 0.93 V |
+| tt | 13.97 mA | 0.0070 | 0.994 | 0 | 0.75 V |
+| slow_cold | 12.66 mA | 0.0096 | 1.000 | 0.022 | 0.96 V |
+| fast_hot | 15.38 mA | 0.0062 | 0.991 | 0.014 | 0.58 V |
+| sf_split | 15.49 mA | 0.0090 | 0.986 | 0.017 | 0.63 V |
+| fs_split | 12.66 mA | 0.0056 | 0.999 | 0.021 | 0.90 V |
+
+The deviation misses its 0.02 budget at slow_cold and fs_split, for the reason given under the control cell. The sizing picks the replica's emitter rppd of 5 um width, where the deviation is least, from 4 to 6 um.
 
 The sizing aims the share at 0.994 with 1.0 V at tt, above the 0.97 that the row asks, because the extracted converter gives about 0.009 less at full scale than its schematic. At slow_cold the schematic's share reaches its ceiling at 1.0 V.
+
+### Matching prediction
+
+`vilma/sizing/matching.py` predicts the 90th percentile of the modulator's RMS phase error over the 16 states from every source of mismatch that the kit models, drawn together with one fixed seed. The sources are the VGA's steering and lower devices, the control cell's replicas, the converter's current mirrors, with gm over Id from an ngspice operating point, and the filter's rppd and cap_cmim. It prints each source's part and the total against the plan's 2.5 degrees. It also gives the control cell an allotment, the largest sigma of the share at state 2 for which the total stays within 2.5 degrees, and the `control_share_sigma_mc` row holds the extracted cell to it. The table below is what `make sizing` printed on 2026-12-23.
+
+| source | part of the 90th percentile |
+|---|---|
+| VGA steering and lower pairs | 1.47 degrees |
+| control cell replicas, four of Nx 1 per line | 1.27 degrees |
+| control cell mirrors | 0.84 degrees |
+| filter rppd and cap_cmim | 0.11 degrees |
+| all sources together, worst at 6.0 GHz | 2.09 degrees |
+
+The control cell's predicted share sigma at state 2 (DC share 0.696, control 0.699 V) is 0.0180, of which 0.0153 from the replicas and 0.0100 from the mirrors, and its allotment is 0.0244.
+
+`tests/test_sizing_matching.py` compares each source with a hand calculation, and the control cell's predicted share sigma with a 30-sample fixed-seed ngspice Monte Carlo of its schematic, whose stand-ins of the VGA's devices carry no mismatch. The Monte Carlo gives about 0.8 times the prediction, because the kit's area draw also scales each replica's emitter resistance, which the model leaves out, so the prediction errs on the safe side.
 
 `layout/rows.py` draws both cells from their netlists. It places the devices in rows by kind, takes every terminal on its own Metal2 stub to its net's Metal3 track in a channel beside the row, and joins each net's tracks on one Metal4 spine, so that no two nets can meet by accident. `layout/bias.json` and `layout/control.json` give the wire widths of the nets that carry current.
 
 ### Results
 
-The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of 2026-12-23 described below.
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of 2026-12-23 described below.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| bias_reference | at most 5 % | 4.26 % | fs_split |
-| bias_startup | at least 0.95 | 0.9996 | slow_cold |
-| bias_hv_voltage | at most 3.63 V | 3.630 V | fast_hot |
+| bias_reference | at most 5 % | 4.18 % | fs_split |
+| bias_startup | at least 0.95 | 0.9996 | sf_split |
+| bias_hv_voltage | at most 3.63 V | 3.629 V | fast_hot |
 | bias_lv_voltage | at most 1.32 V | 0.789 V | slow_cold |
-| bias_cm_phase_margin | at least 45 degrees | 59.7 degrees | fs_split |
-| bias_cm_phase_margin_mc | at least 45 degrees in each of 30 mismatch samples | 63.2 degrees | tt, sample 30 |
-| bias_cm_error | at most 30 mV | 9.9 mV | sf_split |
-| bias_cm_error_mc | at most 30 mV in each of 30 mismatch samples | 16.3 mV | tt, sample 24 |
-| control_share_low | at most 0.01 | 0.0066 | sf_split |
+| bias_vce | at most 1.45 V | 0.801 V | slow_cold |
+| bias_cm_phase_margin | at least 45 degrees | 61.9 degrees | fs_split |
+| bias_cm_phase_margin_mc | at least 45 degrees in each of 30 mismatch samples | 65.1 degrees | tt, sample 17 |
+| bias_cm_error | at most 30 mV | 11.0 mV | sf_split |
+| bias_cm_error_mc | at most 30 mV in each of 30 mismatch samples | 19.3 mV | tt, sample 18 |
+| control_share_low | at most 0.01 | 0.0078 | slow_cold |
 | control_share_high | at least 0.97 | 0.978 | fast_hot |
-| control_share_deviation | at most 0.02 | 0.016 | fs_split |
+| control_share_deviation | at most 0.02 | 0.023, not met | fs_split |
 | control_share_step | at least 0.001 | 0.037 | fs_split |
-| control_spacing | at least 0.4 V | 0.708 V | fast_hot |
+| control_spacing | at least 0.4 V | 0.664 V | fast_hot |
+| control_vce | at most 1.45 V | 0.857 V | slow_cold |
+| control_share_sigma_mc | sigma over 30 mismatch samples at most 0.0243, the allotment | 0.0122 | tt |
 | control_hv_voltage | at most 3.63 V | 3.629 V | fast_hot |
 
-The hv rows sit at the supply itself, because the start-up pull-up and the sign inverters hold a gate at one rail and a source at the other. The same run passes drc, lvs and pex of both cells. The bias cell measures 430.9 um by 534.0 um and the control cell 332.1 um by 408.5 um. The row placer spends most of that on one routing channel per row, so the two cells take more than the area goal of 0.25 mm2 for the whole modulator. The extracted reference sits 1.7 % under the schematic's at tt, and the extracted tails carry 2.9 mA where the schematic's carry 3.0 mA, from the drop along their ground port's wiring.
+The hv rows sit at the supply itself, because the start-up pull-up and the sign inverters hold a gate at one rail and a source at the other. The same run passes drc, lvs and pex of both cells. The bias cell measures 434.2 um by 565.8 um and the control cell 332.1 um by 430.9 um. The row placer spends most of that on one routing channel per row, so the two cells take more than the area goal of 0.25 mm2 for the whole modulator. The extracted reference sits 1.7 % under the schematic's at tt, and the extracted tails carry 2.9 mA where the schematic's carry 3.0 mA, from the drop along their ground port's wiring.
 
 ## Planted faults
 
