@@ -172,17 +172,23 @@ def test_rppd_and_cmim_sigma_by_hand(mismatch):
     assert matching.cmim_sigma(7.68, mismatch) == pytest.approx(0.01 / 7.68)
 
 
-def test_branch_solve_matches_the_sizing_network(sizing_record, context):
+def test_branch_network_takes_one_value_per_branch_and_sample(sizing_record, context):
     record = json.loads(Path(sizing_record).read_text())
     geometry = polyphase.Geometry(**{key: tuple(value) if isinstance(value, list) else value for key, value in record["geometry"].items()})
     load = polyphase.Load(**record["load"])
     values = polyphase.corner_values(geometry, context.passive)
-    resistance = np.broadcast_to(np.array(values.resistance_ohm)[None, :, None], (1, 2, 4))
-    capacitance = np.broadcast_to(np.array(values.capacitance_f)[None, :, None], (1, 2, 4))
-    in_phase, quadrature = matching.branch_solve(resistance, capacitance, np.full((1, 2), values.coupling_f), np.full((1, 2), values.bias_ohm), load, 5.5e9)
+    # Give sample 0 the nominal filter and sample 1 one stage-2 resistor doubled
+    resistance = np.repeat(np.array(values.resistance_ohm)[None, :, None], 4, axis=2).repeat(2, axis=0)
+    resistance[1, 1, 2] *= 2
+    capacitance = np.array(values.capacitance_f)[None, :, None]
+    in_phase, quadrature = polyphase.solve_branches(2 * np.pi * 5.5e9, resistance, capacitance, np.full(2, values.coupling_f), np.full(2, values.bias_ohm), load)
     expected = polyphase.solve(values, load, np.array([5.5e9]))
+    ratios = quadrature / in_phase
+    print(f"Q over I: nominal {ratios[0]:.4f}, one resistor doubled {ratios[1]:.4f}")
+    assert in_phase.shape == (2,)
     assert in_phase[0] == pytest.approx(expected[0][0], rel=1e-12)
     assert quadrature[0] == pytest.approx(expected[1][0], rel=1e-12)
+    assert abs(ratios[1] / ratios[0] - 1) > 0.05
 
 
 def test_filter_phase_sigma_by_hand():

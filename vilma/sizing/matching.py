@@ -268,56 +268,6 @@ def filter_sigmas(geometry: polyphase.Geometry, passive: kit.PassiveCorner, mism
     )
 
 
-def branch_solve(resistance: np.ndarray, capacitance: np.ndarray, coupling: np.ndarray, bias_ohm: np.ndarray, load: polyphase.Load,
-                 frequency_hz: float) -> tuple[np.ndarray, np.ndarray]:
-    """Return the differential I and Q outputs per volt of source EMF, one value per sample.
-
-    This is polyphase.solve's network with its own value in every branch: resistance and
-    capacitance are [sample, stage, branch], coupling and bias_ohm [sample, side].
-    polyphase.solve takes one value per stage, so it cannot hold mismatch.
-    """
-    # Nodes: 0 rfin_p, 1 rfin_n, 2 a, 3 b, 4..7 stage-1 outputs, 8..11 stage-2 outputs
-    omega = 2 * np.pi * frequency_hz
-    count = resistance.shape[0]
-    matrix = np.zeros((count, 12, 12), dtype=complex)
-    current = np.zeros((count, 12), dtype=complex)
-
-    def admit(first, second, admittance):
-        matrix[:, first, first] += admittance
-        if second is not None:
-            matrix[:, second, second] += admittance
-            matrix[:, first, second] -= admittance
-            matrix[:, second, first] -= admittance
-
-    # Stamp source, coupling and bias
-    source = 1.0 / load.source_ohm
-    admit(0, None, source)
-    admit(1, None, source)
-    current[:, 0] = 0.5 * source
-    current[:, 1] = -0.5 * source
-    for side in range(2):
-        admit(side, 2 + side, 1j * omega * coupling[:, side])
-        admit(2 + side, None, 1.0 / bias_ohm[:, side])
-
-    # Stamp both stages: R from input k, C from input k-1, to output k
-    inputs = [2, 2, 3, 3]
-    for stage in range(2):
-        outputs = [4 + 4 * stage + branch for branch in range(4)]
-        for branch in range(4):
-            admit(inputs[branch], outputs[branch], 1.0 / (resistance[:, stage, branch] + load.branch_wiring_ohm))
-            admit(inputs[(branch - 1) % 4], outputs[branch], 1j * omega * capacitance[:, stage, branch])
-        inputs = outputs
-
-    # Stamp node parasitics and the VGA load
-    for node in range(2, 12):
-        admit(node, None, 1j * omega * load.node_capacitance_f)
-    for node in range(8, 12):
-        admit(node, None, 1.0 / load.load_resistance_ohm + 1j * omega * load.load_capacitance_f)
-
-    voltages = np.linalg.solve(matrix, current[..., None])[..., 0]
-    return voltages[:, 8] - voltages[:, 10], voltages[:, 9] - voltages[:, 11]
-
-
 def filter_normals(generator: np.random.Generator, units: int) -> dict:
     """Draw standard normals for every unit device of the filter."""
     return {
@@ -337,7 +287,7 @@ def filter_ratios(values: polyphase.Values, load: polyphase.Load, frequency_hz: 
     capacitance = np.array(values.capacitance_f)[None, :, None] * capacitor.mean(axis=-1)
     coupling = values.coupling_f * (1 + sigmas.coupling * normals["coupling"])
     bias_ohm = values.bias_ohm * (1 + sigmas.bias * normals["bias"])
-    in_phase, quadrature = branch_solve(resistance, capacitance, coupling, bias_ohm, load, frequency_hz)
+    in_phase, quadrature = polyphase.solve_branches(2 * np.pi * frequency_hz, resistance, capacitance, coupling, bias_ohm, load)
     nominal_in_phase, nominal_quadrature = polyphase.solve(values, load, np.array([frequency_hz]))
     return (quadrature / in_phase) / (nominal_quadrature[0] / nominal_in_phase[0])
 

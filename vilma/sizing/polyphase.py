@@ -98,9 +98,28 @@ def snap(length_m: float) -> float:
 
 def solve(values: Values, load: Load, frequencies_hz: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Return the differential I and Q outputs per volt of differential source EMF."""
-    # Nodes: 0 rfin_p, 1 rfin_n, 2 a, 3 b, 4..7 stage-1 outputs, 8..11 stage-2 outputs
     omega = 2 * np.pi * np.asarray(frequencies_hz, dtype=float)
-    count = omega.size
+    resistance = np.repeat(np.asarray(values.resistance_ohm, dtype=float)[:, None], 4, axis=1)
+    capacitance = np.repeat(np.asarray(values.capacitance_f, dtype=float)[:, None], 4, axis=1)
+    return solve_branches(omega, resistance, capacitance, np.full(2, values.coupling_f), np.full(2, values.bias_ohm), load)
+
+
+def solve_branches(omega: np.ndarray, resistance: np.ndarray, capacitance: np.ndarray, coupling: np.ndarray, bias_ohm: np.ndarray,
+                   load: Load) -> tuple[np.ndarray, np.ndarray]:
+    """Return the differential I and Q outputs per volt of source EMF with a value in every branch.
+
+    omega is [point]; resistance and capacitance broadcast to [point, stage, branch], and coupling
+    and bias_ohm to [point, side], so that a point is a frequency or a mismatch sample.
+    """
+    # Nodes: 0 rfin_p, 1 rfin_n, 2 a, 3 b, 4..7 stage-1 outputs, 8..11 stage-2 outputs
+    omega = np.atleast_1d(np.asarray(omega, dtype=float))
+    shape = np.broadcast_shapes(omega.shape, np.shape(resistance)[:-2], np.shape(capacitance)[:-2], np.shape(coupling)[:-1], np.shape(bias_ohm)[:-1])
+    count = shape[0] if shape else 1
+    omega = np.broadcast_to(omega, (count,))
+    resistance = np.broadcast_to(resistance, (count, 2, 4))
+    capacitance = np.broadcast_to(capacitance, (count, 2, 4))
+    coupling = np.broadcast_to(coupling, (count, 2))
+    bias_ohm = np.broadcast_to(bias_ohm, (count, 2))
     matrix = np.zeros((count, 12, 12), dtype=complex)
     current = np.zeros((count, 12), dtype=complex)
 
@@ -117,21 +136,17 @@ def solve(values: Values, load: Load, frequencies_hz: np.ndarray) -> tuple[np.nd
     admit(1, None, source)
     current[:, 0] = 0.5 * source
     current[:, 1] = -0.5 * source
-    coupling = 1j * omega * values.coupling_f
-    admit(0, 2, coupling)
-    admit(1, 3, coupling)
-    admit(2, None, 1.0 / values.bias_ohm)
-    admit(3, None, 1.0 / values.bias_ohm)
+    for side in range(2):
+        admit(side, 2 + side, 1j * omega * coupling[:, side])
+        admit(2 + side, None, 1.0 / bias_ohm[:, side])
 
     # Stamp both stages: R from input k, C from input k-1, to output k
     inputs = [2, 2, 3, 3]
     for stage in range(2):
-        outputs = [4 + 4 * stage + k for k in range(4)]
-        conductance = 1.0 / (values.resistance_ohm[stage] + load.branch_wiring_ohm)
-        susceptance = 1j * omega * values.capacitance_f[stage]
-        for k in range(4):
-            admit(inputs[k], outputs[k], conductance)
-            admit(inputs[(k - 1) % 4], outputs[k], susceptance)
+        outputs = [4 + 4 * stage + branch for branch in range(4)]
+        for branch in range(4):
+            admit(inputs[branch], outputs[branch], 1.0 / (resistance[:, stage, branch] + load.branch_wiring_ohm))
+            admit(inputs[(branch - 1) % 4], outputs[branch], 1j * omega * capacitance[:, stage, branch])
         inputs = outputs
 
     # Stamp node parasitics and the VGA load
@@ -141,9 +156,7 @@ def solve(values: Values, load: Load, frequencies_hz: np.ndarray) -> tuple[np.nd
         admit(node, None, 1.0 / load.load_resistance_ohm + 1j * omega * load.load_capacitance_f)
 
     voltages = np.linalg.solve(matrix, current[..., None])[..., 0]
-    in_phase = voltages[:, 8] - voltages[:, 10]
-    quadrature = voltages[:, 9] - voltages[:, 11]
-    return in_phase, quadrature
+    return voltages[:, 8] - voltages[:, 10], voltages[:, 9] - voltages[:, 11]
 
 
 def figures(name: str, in_phase: np.ndarray, quadrature: np.ndarray) -> Figures:
