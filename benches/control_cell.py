@@ -12,6 +12,7 @@ import devices
 import nodesets
 from run_settings import BenchError, one_line, read_settings, reading
 from vilma import kit, simulate
+from vilma.sizing import bias
 
 # Cell and its ports in order, with the bench net on each
 CELL = "control"
@@ -170,14 +171,11 @@ def load_records(bias_path: Path, vga_path: Path, corner: str) -> Record:
 
 
 def control_voltage(shares: tuple[float, ...], step_v: float, share: float) -> float:
-    """Return the control voltage of a share on a rising curve sampled every step, by linear interpolation."""
-    if any(later <= earlier for earlier, later in zip(shares, shares[1:])):
-        raise BenchError("the sizing's tt share curve does not rise at every step")
-    if not shares[0] <= share <= shares[-1]:
-        raise BenchError(f"the share {share:.4f} lies outside the sizing's tt curve, {shares[0]:.4f} to {shares[-1]:.4f}")
-    index = next(index for index in range(len(shares) - 1) if shares[index + 1] >= share)
-    fraction = (share - shares[index]) / (shares[index + 1] - shares[index])
-    return (index + fraction) * step_v
+    """Return the control voltage of a share on the sizing's tt curve, sampled every step from 0 V."""
+    try:
+        return bias.control_voltage(shares, step_v, share)
+    except bias.SizingError as error:
+        raise BenchError(f"the sizing's {error}") from None
 
 
 def read_cell(path: Path) -> list:

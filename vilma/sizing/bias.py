@@ -523,6 +523,17 @@ def deviation(sweeps: dict) -> float:
     return max(abs(a - b) for shares, _ in sweeps.values() for a, b in zip(shares, typical_shares))
 
 
+def control_voltage(shares, step_v: float, share: float) -> float:
+    """Return the control voltage of a share on a rising share curve sampled every step from 0 V."""
+    if len(shares) < 2 or any(later <= earlier for earlier, later in zip(shares, shares[1:])):
+        raise SizingError("the tt share curve does not rise at every step")
+    if not shares[0] <= share <= shares[-1]:
+        raise SizingError(f"the share {share:.4f} lies outside the tt share curve, {shares[0]:.4f} to {shares[-1]:.4f}")
+    index = next(index for index in range(len(shares) - 1) if shares[index + 1] >= share)
+    fraction = (share - shares[index]) / (shares[index + 1] - shares[index])
+    return (index + fraction) * step_v
+
+
 def read_vga(path: Path) -> dict:
     """Read what the sizing takes from the VGA's record."""
     try:

@@ -437,13 +437,11 @@ def misses(total_deg: float) -> list[str]:
 # Inputs and the operating point
 
 def control_voltage(shares: list, step_v: float, share: float) -> float:
-    """Return the control voltage of a share on the sizing's tt curve, sampled every step from 0 V."""
-    shares = np.asarray(shares, dtype=float)
-    if shares.size < 2 or np.any(np.diff(shares) <= 0):
-        raise MatchingError("the bias record's tt share curve does not rise at every step")
-    if not shares[0] <= share <= shares[-1]:
-        raise MatchingError(f"the share {share:.4f} lies outside the bias record's tt curve, {shares[0]:.4f} to {shares[-1]:.4f}")
-    return float(np.interp(share, shares, step_v * np.arange(shares.size)))
+    """Return the control voltage of a share on the bias record's tt curve, sampled every step from 0 V."""
+    try:
+        return bias.control_voltage(list(shares), step_v, share)
+    except bias.SizingError as error:
+        raise MatchingError(f"the bias record's {error}") from None
 
 
 def efficiency_deck(context: vga.CornerContext, sizes: bias.Sizes, vga_inputs: dict, parts: Converter, voltages: list) -> str:
