@@ -43,7 +43,7 @@ First review
    * - 6
      - Tail headroom falls to 0.19 V at slow and cold, where the tail enters triode.
      - high
-     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The bias cell draws each tail as one sg13_hv_nmos of W 1056 um and L 1 um, mirrored from a diode of the same length on its own ground port, so that the 12 mA of the tails does not lift the reference's ground. The lower-pair base level comes from an sg13_hv_pmos follower whose level rises by about 0.1 V toward vcc at slow_cold, as the replica level does, so the headroom there exceeds the VGA row's, which holds the level fixed (fourth review, row 6).
+     - Lower-pair bases 1.6 V under vcc, split tails with the degeneration between the emitters. The bias cell draws each tail as one sg13_hv_nmos of W 1056 um and L 1 um, mirrored from a diode of the same length on its own ground port, so that the 12 mA of the tails does not lift the reference's ground. The lower-pair base level comes from an sg13_hv_pmos follower whose level rises by 0.10 V toward vcc at slow_cold in ``make sizing`` of 2026-12-23, as the replica level does, so the headroom there exceeds the VGA row's, which holds the level fixed (fourth review, row 6).
      - The ``gilbert_vga_tail_headroom`` row at every corner, with ideal tails referred to rppd. The headroom with the bias cell's tails and base level waits for the top-level vce bench, open item ``vilma:unbuilt:bench:vce``.
    * - 7
      - A predistortion diode at full weight lets the lower-pair VCE rise to 1.5 V.

@@ -556,11 +556,13 @@ def nominal_currents(corners, typical_a: float) -> dict:
 
 
 def table(sweeps: dict, points: dict) -> str:
-    lines = ["corner     supply mA  share at 0 V  share at 1 V  deviation  least spacing V"]
+    lines = ["corner     supply mA  share at 0 V  share at 1 V  deviation  least spacing V  lower base under vcc V"]
     typical_shares = sweeps["tt"][0]
     for name, (shares, spacings) in sweeps.items():
         spread = max(abs(a - b) for a, b in zip(shares, typical_shares))
-        lines.append(f"{name:<10} {points[name]['supply']:9.2f}  {shares[0]:12.4f}  {shares[-1]:12.4f}  {spread:9.4f}  {min(spacings):15.3f}")
+        lines.append(
+            f"{name:<10} {points[name]['supply']:9.2f}  {shares[0]:12.4f}  {shares[-1]:12.4f}  {spread:9.4f}  {min(spacings):15.3f}  {points[name]['base_level']:22.3f}"
+        )
     return "\n".join(lines)
 
 
@@ -633,7 +635,7 @@ def main(argv: list[str] | None = None) -> int:
         "bias": {"ports": BIAS_PORTS, "devices": bias_devices(sizes)},
         "control": {"ports": CONTROL_PORTS, "devices": control_devices(sizes)},
         "corners": [{"corner": name, "supply_ma": points[name]["supply"], "share_low": sweeps[name][0][0], "share_high": sweeps[name][0][-1],
-                     "least_spacing_v": min(sweeps[name][1])} for name in points],
+                     "least_spacing_v": min(sweeps[name][1]), "lower_base_under_vcc_v": points[name]["base_level"]} for name in points],
         "share_deviation": deviation(sweeps),
         "misses": misses,
     }

@@ -122,7 +122,7 @@ The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 
 | replica | output | emitter node of the control cell's replicas, 1.6 V under vcc, from an sg13_hv_pmos follower in its own well |
 | reference_i, reference_q | output | reference sinks of the two converters |
 
-The lower-base level and the replica level each come from an sg13_hv_pmos source follower in its own well, whose gate sits a resistor drop under vcc. The lower-base follower carries four reference units less the lower pairs' base currents, at about the replica follower's current density, so the two levels track. No npn13G2 of the cell sits across more than one V_BE. An npn13G2 follower with its collector on vcc would see 1.6 V, over the limit, and its V_BE would pull the level down by 65 mV at -40 degrees, whereas the PMOS follower's gate-source voltage grows in the cold and lifts the level by about 0.1 V at slow_cold, which adds to the tails' headroom.
+The lower-base level and the replica level each come from an sg13_hv_pmos source follower in its own well, whose gate sits a resistor drop under vcc. The lower-base follower carries four reference units less the lower pairs' base currents, at about the replica follower's current density, so the two levels track. No npn13G2 of the cell sits across more than one V_BE. An npn13G2 follower with its collector on vcc would see 1.6 V, over the limit, and its V_BE would pull the level down by 65 mV at -40 degrees, whereas the PMOS follower's gate-source voltage grows in the cold and lifts the level by 0.10 V at slow_cold, as the sizing table below shows, which adds to the tails' headroom.
 
 The common-mode loop compares the mean of the two outputs with a level 0.6 V under vcc in an sg13_hv_nmos pair and drives the bleed gates. Its output current flows through an 80 kOhm rppd into a diode-connected copy of the bleed that a reference copy biases, so that with no correction the bleed carries its nominal 5 mA from the reference, and the loop trims around it. The 80 kOhm sets the loop gain without moving its unity-gain frequency, and a 50 um MIM capacitor from the gate line to vcc sets the dominant pole. Each level line is decoupled to gnd by a 20 um MIM capacitor. The tails and the bleed have their own ground and supply ports, because their 12 mA and 10 mA in the cell's shared wiring lifted the reference's ground by 25 mV in the first extraction and put the reference 6 % off.
 
@@ -151,13 +151,13 @@ The plan asks for replicas at the quad's current density. That would take 750 uA
 
 The table below is what `make sizing` printed on 2026-12-23, on the schematics. The supply is the whole modulator's with both paths at full share, and the deviation is the share's largest difference from its tt curve over the control sweep.
 
-| corner | supply | share at 0 V | share at 1.0 V | deviation from tt | least spacing |
-|---|---|---|---|---|---|
-| tt | 13.97 mA | 0.0070 | 0.994 | 0 | 0.75 V |
-| slow_cold | 12.66 mA | 0.0096 | 1.000 | 0.022 | 0.96 V |
-| fast_hot | 15.38 mA | 0.0062 | 0.991 | 0.014 | 0.58 V |
-| sf_split | 15.49 mA | 0.0090 | 0.986 | 0.017 | 0.63 V |
-| fs_split | 12.66 mA | 0.0056 | 0.999 | 0.021 | 0.90 V |
+| corner | supply | share at 0 V | share at 1.0 V | deviation from tt | least spacing | lower base under vcc |
+|---|---|---|---|---|---|---|
+| tt | 13.97 mA | 0.0070 | 0.994 | 0 | 0.75 V | 1.600 V |
+| slow_cold | 12.66 mA | 0.0096 | 1.000 | 0.022 | 0.96 V | 1.498 V |
+| fast_hot | 15.38 mA | 0.0062 | 0.991 | 0.014 | 0.58 V | 1.680 V |
+| sf_split | 15.49 mA | 0.0090 | 0.986 | 0.017 | 0.63 V | 1.668 V |
+| fs_split | 12.66 mA | 0.0056 | 0.999 | 0.021 | 0.90 V | 1.522 V |
 
 The deviation misses its 0.02 budget at slow_cold and fs_split, for the reason given under the control cell. The sizing picks the replica's emitter rppd of 5 um width, where the deviation is least, from 4 to 6 um.
 
@@ -225,4 +225,4 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 
 A clean clone of commit e35ab38 ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 1617 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 372 tests and ended SIGNOFF OPEN with the figures above. The sign-off's spec group took 838 s of it and the faults 450 s, most of both in the bias cell's transients on its extracted netlist.
 
-The findings of the three design reviews are in `doc/design_review.rst`.
+The findings of the four design reviews and of the layout mutant draw are in `doc/design_review.rst`.
