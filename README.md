@@ -147,7 +147,7 @@ The plan asks for replicas at the quad's current density. That would take 750 uA
 
 ## Bias and control sizing
 
-`vilma/sizing/bias.py` lists the devices of both cells, and `generators/bias_control.py` turns that list into each cell's netlist with Hdl21. The sizing simulates both cells in ngspice with stand-ins for the VGAs' steering devices. It picks the reference resistor over temperature, sets each level resistor, the tail width and the converter's rppd by fixed-point passes at tt, and picks the replica's emitter resistors by the largest deviation of the share from its tt curve over the five corners. It prints the supply of the whole modulator per corner, with both paths at full share.
+`vilma/sizing/bias.py` lists the devices of both cells, and `generators/bias_control.py` turns that list into each cell's netlist with Hdl21. The sizing simulates both cells in ngspice with stand-ins for the VGAs' steering devices. It picks the reference resistor over temperature, sets each level resistor, the tail width and the converter's rppd by fixed-point passes at tt, and picks the replica's emitter resistors by the largest deviation of the share from its tt curve over the five corners. It prints the supply of the whole modulator per corner, with both paths at full share, and the lower-base level.
 
 The table below is what `make sizing` printed on 2026-12-23, on the schematics. The supply is the whole modulator's with both paths at full share, and the deviation is the share's largest difference from its tt curve over the control sweep.
 
