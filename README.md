@@ -183,7 +183,7 @@ The control cell's predicted share sigma at state 2 (DC share 0.696, control 0.6
 
 ### Results
 
-The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of 2026-12-23 described below.
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of commit b39b43c on 2026-12-23 described below.
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -223,6 +223,13 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 
 `.ci/run` installs the system packages, checks the machine's tools, runs `make test`, then `make` and `make check-layouts`, then `signoff run` whole, and prints the open items. It passes with an empty HOME.
 
-A clean clone of commit e35ab38 ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 1617 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 372 tests and ended SIGNOFF OPEN with the figures above. The sign-off's spec group took 838 s of it and the faults 450 s, most of both in the bias cell's transients on its extracted netlist.
+A clean clone of commit b39b43c ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 983 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 457 tests with one listed miss, and ended SIGNOFF OPEN with the figures above. The table compares its sign-off groups on two cores with the clean-clone run of e35ab38, which used the default solver, and with the plan's allotments.
+
+| group | e35ab38, default solver | b39b43c, KLU | allotment |
+|---|---|---|---|
+| tests | 169 s | 203 s | 450 s with the installs and `make` |
+| drc, lvs and pex of the four cells | | 101 s | 300 s with the top level |
+| spec, the cells' own rows | 838 s | 408 s | 500 s |
+| faults of the cells | 450 s | 236 s | 300 s |
 
 The findings of the four design reviews and of the layout mutant draw are in `doc/design_review.rst`.
