@@ -242,3 +242,21 @@ def replica_lines(record: dict, share: float) -> list:
         lines.append(f"Xreplica_off_{repeat} replica replica replica_off 0 npn13G2 Nx={record['choice']['steering_nx']}")
     lines += [f"Ireplica_on replica_on 0 {3e-3 * share!r}", f"Ireplica_off replica_off 0 {3e-3 * (1 - share)!r}", "Equad quad_p dump replica_off replica_on 1"]
     return lines
+
+
+def tt_header(folder: Path, vdd: float = 3.3) -> Path:
+    """Write the tt header that sign-off would write, without mismatch."""
+    from vilma import kit, simulate
+
+    models = kit.models_dir()
+    lines = [
+        "* tt",
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt",
+        simulate.model_lines(),
+        f".param vdd={vdd}",
+        "",
+    ]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines))
+    return path

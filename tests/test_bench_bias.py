@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from conftest import tt_header
 from vilma import kit, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,25 +56,11 @@ def record_files(folder: Path, change=None) -> tuple[Path, Path]:
     return write(folder, "bias.json", json.dumps(bias)), write(folder, "gilbert_vga.json", json.dumps(vga))
 
 
-def header(folder: Path) -> Path:
-    """Write the tt header that sign-off would write, without mismatch."""
-    models = kit.models_dir()
-    lines = [
-        "* tt",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        simulate.model_lines(),
-        f".param vdd={VDD}",
-        "",
-    ]
-    return write(folder, "header.spice", "\n".join(lines))
-
-
 def settings(monkeypatch, folder: Path, netlist_path: Path, corner: str = "tt"):
     """Set the variables that sign-off sets for one run."""
     variables = {
         "SIGNOFF_DIR": str(folder / "run"),
-        "SIGNOFF_HEADER": str(header(folder)),
+        "SIGNOFF_HEADER": str(tt_header(folder, VDD)),
         "SIGNOFF_NETLIST": str(netlist_path),
         "SIGNOFF_CORNER": corner,
         "SIGNOFF_PROCESS": "tt",

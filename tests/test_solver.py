@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from vilma import kit, simulate
+from conftest import tt_header
+from vilma import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON = ROOT / ".venv" / "bin" / "python"
@@ -198,28 +199,13 @@ def plain_run(circuit, setup, control, nodes, folder, timeout, label) -> dict:
     return simulate.run(nodesets.bench_deck(circuit, control), folder, timeout=timeout)
 
 
-def header(folder: Path) -> Path:
-    """Write the tt header that sign-off would write, without mismatch."""
-    models = kit.models_dir()
-    path = folder / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        simulate.model_lines(),
-        f".param vdd={VDD}",
-        "",
-    ]))
-    return path
-
-
 def run_command_bench(module, arguments: list[str], netlist: Path, folder: Path, klu: bool, monkeypatch, capsys) -> tuple[Path, dict]:
     """Run a command bench in this process as sign-off does and return its run folder and printed figures."""
     folder.mkdir(parents=True)
     run_folder = folder / "run"
     variables = {
         "SIGNOFF_DIR": str(run_folder),
-        "SIGNOFF_HEADER": str(header(folder)),
+        "SIGNOFF_HEADER": str(tt_header(folder, VDD)),
         "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_CORNER": "tt",
         "SIGNOFF_PROCESS": "tt",
