@@ -28,7 +28,7 @@ $(HDL21_VENV)/.done: generators/requirements.txt
 	touch $@
 
 # Size every cell and print its budgets per corner
-sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json build/sizing/matching.json
+sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/output.json build/sizing/bias.json build/sizing/matching.json
 
 build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga_input.json vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
 	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --vga-input netlist/gilbert_vga_input.json --output $@
@@ -36,7 +36,10 @@ build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga
 build/sizing/gilbert_vga.json: build/sizing/polyphase.json vilma/sizing/vga.py vilma/simulate.py
 	$(PY) -m vilma.sizing.vga --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --output $@
 
-build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma/simulate.py
+build/sizing/output.json: build/sizing/gilbert_vga.json vilma/sizing/output.py vilma/sizing/devices.py
+	$(PY) -m vilma.sizing.output --limits $(LIMITS) --vga build/sizing/gilbert_vga.json --output $@
+
+build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma/sizing/output.py vilma/sizing/devices.py vilma/simulate.py
 	$(PY) -m vilma.sizing.bias --limits $(LIMITS) --vga build/sizing/gilbert_vga.json --output $@
 
 # Predict the modulator's mismatch from every cell, with each source's part
@@ -44,7 +47,7 @@ build/sizing/matching.json: build/sizing/polyphase.json build/sizing/gilbert_vga
 	$(PY) -m vilma.sizing.matching --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --vga build/sizing/gilbert_vga.json --bias build/sizing/bias.json --output $@
 
 # Generate the schematic netlists and the VGA's input admittance; sign-off compares them with the committed ones
-netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json build/netlist/bias.spice build/netlist/control.spice
+netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json build/netlist/bias.spice build/netlist/control.spice build/netlist/output.spice build/netlist/vector_modulator.spice
 
 build/netlist/polyphase.spice: $(HDL21_VENV)/.done build/sizing/polyphase.json generators/polyphase.py generators/netlisting.py
 	$(HDL21_PY) generators/polyphase.py --record build/sizing/polyphase.json --output $@
@@ -58,6 +61,14 @@ build/netlist/gilbert_vga_input.json: build/netlist/gilbert_vga.spice build/sizi
 build/netlist/bias.spice build/netlist/control.spice: build/netlist/%.spice: $(HDL21_VENV)/.done build/sizing/bias.json generators/bias_control.py generators/netlisting.py
 	$(HDL21_PY) generators/bias_control.py --record build/sizing/bias.json --cell $* --output $@
 
+build/netlist/output.spice: $(HDL21_VENV)/.done build/sizing/output.json generators/output.py generators/bias_control.py generators/netlisting.py
+	$(HDL21_PY) generators/output.py --record build/sizing/output.json --output $@
+
+# Join the generated cell netlists at the top level
+CELL_NETLISTS := build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/bias.spice build/netlist/control.spice build/netlist/output.spice
+build/netlist/vector_modulator.spice: $(HDL21_VENV)/.done $(CELL_NETLISTS) generators/vector_modulator.py generators/netlisting.py
+	$(HDL21_PY) generators/vector_modulator.py --netlists build/netlist --output $@
+
 # Copy the generated netlists over the committed ones
 update-netlists: netlists
 	cp build/netlist/polyphase.spice netlist/polyphase.spice
@@ -65,6 +76,8 @@ update-netlists: netlists
 	cp build/netlist/gilbert_vga_input.json netlist/gilbert_vga_input.json
 	cp build/netlist/bias.spice netlist/bias.spice
 	cp build/netlist/control.spice netlist/control.spice
+	cp build/netlist/output.spice netlist/output.spice
+	cp build/netlist/vector_modulator.spice netlist/vector_modulator.spice
 
 # Draw the layouts
 layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds

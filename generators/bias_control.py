@@ -12,7 +12,7 @@ from netlisting import micro, subcircuit
 
 # Cells that this generator writes, with their title lines
 TITLES = {
-    "bias": "bias: temperature-flat reference, tail mirrors, bleed sources with their common-mode loop, base levels",
+    "bias": "bias: temperature-flat reference, tail mirrors, the bleed gate line with its common-mode loop, base levels",
     "control": "control: translinear magnitude converters and sign selectors of the I and Q paths",
 }
 

@@ -105,7 +105,7 @@ def test_spice_line_of_each_kind_and_unknown_kind():
     assert bias.spice_line(bias.npn("q", "c", "b", "e", 2)).endswith("npn13G2 Nx=2")
     assert "rppd w=0.5u l=3.0u" in bias.spice_line(bias.rppd("r", "a", "b", 0.5, 3.0))
     assert "cap_cmim w=10u l=10u" in bias.spice_line(bias.cmim("c", "a", "b", 10))
-    with pytest.raises(bias.SizingError):
+    with pytest.raises(bias.DeviceError):
         bias.spice_line({"name": "x", "kind": "nokit_device", "nets": []})
 
 

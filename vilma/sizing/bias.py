@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vilma import kit, simulate
+from vilma.sizing import output
+from vilma.sizing.devices import DeviceError, cmim, mos, npn, rppd, spice_line, subcircuit  # noqa: F401
 from vilma.sizing.vga import contexts, typical
 
 # Budgets of the plan for the whole modulator at 3.3 V
@@ -99,20 +101,6 @@ class Sizes:
     bleed: dict = field(default_factory=lambda: {"w": 240.0, "l": 0.2, "ng": 24})
 
 
-def mos(name, kind, drain, gate, source, bulk, w, l, ng=1):
-    # Round each finger to 10 nm, which the kit's PCells need
-    finger = round(w / ng, 2)
-    return {"name": name, "kind": kind, "nets": [drain, gate, source, bulk], "w": round(finger * ng, 3), "l": round(l, 2), "ng": int(ng)}
-
-
-def npn(name, collector, base, emitter, nx=1):
-    return {"name": name, "kind": "npn13G2", "nets": [collector, base, emitter, "gnd"], "nx": nx}
-
-
-def rppd(name, plus, minus, w, l):
-    return {"name": name, "kind": "rppd", "nets": [plus, minus, "gnd"], "w": round(w, 2), "l": round(l, 2)}
-
-
 def chain(name, plus, minus, w, l):
     """Return an rppd as equal units in series, none longer than the row's unit length."""
     count = max(1, math.ceil(l / RESISTOR_UNIT_UM - 1e-9))
@@ -120,10 +108,6 @@ def chain(name, plus, minus, w, l):
     if count == 1:
         return [rppd(name, plus, minus, w, l)]
     return [rppd(f"{name}_{index}", nodes[index], nodes[index + 1], w, l / count) for index in range(count)]
-
-
-def cmim(name, plus, minus, side):
-    return {"name": name, "kind": "cap_cmim", "nets": [plus, minus], "w": side, "l": side}
 
 
 def unit_pmos(name, drain, gate, scale=1.0):
@@ -135,7 +119,7 @@ def unit_nmos(name, drain, gate="sink_gate", scale=1.0):
 
 
 BIAS_PORTS = [
-    "vcc", "gnd", "tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n", "out_p", "out_n", "sense_p", "sense_n",
+    "vcc", "gnd", "tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n", "bleed_gate", "common_mode",
     "vb", "cascode", "off", "replica", "reference_i", "reference_q", "tail_ground", "bleed_supply",
 ]
 
@@ -198,22 +182,19 @@ def bias_devices(sizes: Sizes) -> list[dict]:
     devices += [unit_pmos(f"base_feed_{index}", "vb", "ref_gate") for index in range(BASE_FEED_UNITS)]
     devices += chain("cascode_drop", "vcc", "cascode", 2.0, sizes.cascode_length_um)
     devices += [unit_nmos(f"cascode_sink_{index}", "cascode") for index in range(4)]
-    # Common-mode loop: the trim resistor sets the loop gain, the capacitor its dominant pole
+    # Common-mode loop: the trim resistor sets the loop gain, the capacitor its dominant pole.
+    # The sense resistors and the bleed devices sit in the output cell at the output join.
     devices += [
-        rppd("sense_p", "sense_p", "cm", 0.5, 20.0),
-        rppd("sense_n", "sense_n", "cm", 0.5, 20.0),
         unit_nmos("loop_tail", "loop_tail", scale=0.5),
-        mos("loop_sense", hv_n, "loop_mirror", "cm", "loop_tail", "gnd", 10, 2),
-        mos("loop_target", hv_n, "loop_out", "target", "loop_tail", "gnd", 10, 2),
+        mos("loop_sense", hv_n, "loop_mirror", "common_mode", "loop_tail", "gnd", 10, 2),
+        mos("loop_target", hv_n, "bleed_gate", "target", "loop_tail", "gnd", 10, 2),
         mos("loop_mirror", hv_p, "loop_mirror", "loop_mirror", "vcc", "vcc", 5, 2),
-        mos("loop_load", hv_p, "loop_out", "loop_mirror", "vcc", "vcc", 5, 2),
-        *chain("loop_trim", "loop_out", "bleed_nominal", 0.5, 154.0),
+        mos("loop_load", hv_p, "bleed_gate", "loop_mirror", "vcc", "vcc", 5, 2),
+        *chain("loop_trim", "bleed_gate", "bleed_nominal", 0.5, 154.0),
         mos("bleed_reference", "sg13_lv_pmos", "bleed_nominal", "bleed_nominal", "bleed_supply", "bleed_supply", sizes.bleed_reference_width_um, sizes.bleed["l"]),
-        cmim("loop_compensation", "loop_out", "bleed_supply", 50.0),
+        cmim("loop_compensation", "bleed_gate", "bleed_supply", 50.0),
     ]
     devices += [unit_nmos(f"bleed_sink_{index}", "bleed_nominal") for index in range(BLEED_NOMINAL_UNITS)]
-    for side in ("p", "n"):
-        devices.append(mos(f"bleed_{side}", "sg13_lv_pmos", f"out_{side}", "loop_out", "bleed_supply", "bleed_supply", sizes.bleed["w"], sizes.bleed["l"], sizes.bleed["ng"]))
     # Decoupling of the level lines
     devices += [cmim(f"decouple_{line}", line, "gnd", 20.0) for line in ("off", "replica", "vb", "cascode")]
     return devices
@@ -281,26 +262,6 @@ def control_devices(sizes: Sizes) -> list[dict]:
     return control_path("i", sizes) + control_path("q", sizes)
 
 
-def spice_line(device: dict) -> str:
-    """Return a device as a SPICE line of the kit's subcircuits."""
-    nets = " ".join(device["nets"])
-    kind = device["kind"]
-    if kind.startswith("sg13_"):
-        return f"X{device['name']} {nets} {kind} w={device['w']}u l={device['l']}u ng={device['ng']}"
-    if kind == "npn13G2":
-        return f"X{device['name']} {nets} npn13G2 Nx={device['nx']}"
-    if kind == "rppd":
-        return f"X{device['name']} {nets} rppd w={device['w']}u l={device['l']}u"
-    if kind == "cap_cmim":
-        return f"X{device['name']} {nets} cap_cmim w={device['w']}u l={device['l']}u"
-    raise SizingError(f"unknown device kind {kind}")
-
-
-def subcircuit(name: str, ports: list[str], devices: list[dict]) -> str:
-    lines = [f".subckt {name} {' '.join(ports)}"] + [spice_line(device) for device in devices] + [f".ends {name}"]
-    return "\n".join(lines)
-
-
 def corner_lines(context) -> str:
     corner = context.corner
     models = kit.models_dir()
@@ -344,8 +305,10 @@ def bench_deck(context, sizes: Sizes, vga: dict, sweep: bool, control_v: float =
         lines.append(f"V{tail} {tail} 0 {TAIL_V!r}")
     total = "(i(Vtail_i_p) + i(Vtail_i_n) + i(Vtail_q_p) + i(Vtail_q_n))"
     lines += [
-        "Rload_p vcc out_p 600",
-        "Rload_n vcc out_n 600",
+        subcircuit("output", output.OUTPUT_PORTS, vga["output_devices"]),
+        "Xoutput vcc 0 out_p out_n rfout_p rfout_n bleed_gate common_mode output",
+        "Rport_p rfout_p 0 50",
+        "Rport_n rfout_n 0 50",
         f"Bpath_p out_p 0 I = -{total} / 2",
         f"Bpath_n out_n 0 I = -{total} / 2",
         f"Ilower_base vb 0 {LOWER_BASE_LOAD_A!r}",
@@ -354,7 +317,7 @@ def bench_deck(context, sizes: Sizes, vga: dict, sweep: bool, control_v: float =
         "Vwq wq 0 0.5",
         "Vsi si 0 {vdd}",
         "Vsq sq 0 {vdd}",
-        "Xbias vcc 0 tail_i_p tail_i_n tail_q_p tail_q_n out_p out_n out_p out_n vb cascode off replica reference_bias reference_q 0 vcc bias",
+        "Xbias vcc 0 tail_i_p tail_i_n tail_q_p tail_q_n bleed_gate common_mode vb cascode off replica reference_bias reference_q 0 vcc bias",
         "Vreference reference_i reference_bias 0",
         "Xcontrol vcc 0 wi wq si sq reference_i reference_q replica off quad_i_p quad_i_n dump_i quad_q_p quad_q_n dump_q control",
     ]
@@ -543,9 +506,13 @@ def read_vga(path: Path) -> dict:
         bleed = record["bleed"]
         bleed_device = {"w": float(bleed["width_um"]), "l": float(bleed["length_um"]), "ng": int(bleed["fingers"])}
         bleed_current = float(bleed["current_a"]["tt"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        load_ohm = float(record["load"]["load_ohm"])
+        sheet, _ = kit.passive_values("typ", "typ")
+    except (OSError, ValueError, KeyError, TypeError, kit.KitError) as error:
         raise SizingError(f"cannot read the VGA record {path}: {error}") from None
-    return {"choice": choice, "corners": corners, "bleed": bleed_device, "bleed_current_a": bleed_current}
+    # Take the output cell's loads and bleed devices into the bench; its coupling does not bear on DC
+    output_devices = output.output_devices(output.load_length_um(load_ohm, sheet), bleed_device, output.COUPLING_SIDE_UM)
+    return {"choice": choice, "corners": corners, "bleed": bleed_device, "bleed_current_a": bleed_current, "output_devices": output_devices}
 
 
 def nominal_currents(corners, typical_a: float) -> dict:
