@@ -1,4 +1,4 @@
-"""Layout checks: MIM cuts and substrate rings."""
+"""Layout checks: MIM cuts, substrate rings and shields."""
 
 import argparse
 import json
@@ -52,9 +52,39 @@ matching:
   its count, and each entry must be matched by a distinct ring; entries of
   equal count are matched as a multiset.
 
+route:
+  The shapes that the top cell itself holds, not those inside instances, on
+  Metal5 67/0 and TopMetal1 126/0, merged on each layer, that carry a text
+  label of the net's name on 67/25 or 126/25, or that join such a shape
+  through a TopVia1 125/0 cut overlapping both layers. A net with no such
+  label on a shape of its layer is not found. A route that this metal joins
+  to a label of another name, gnd included, fails.
+
+gnd:
+  The top cell's own shapes on those layers that carry a "gnd" label or join
+  one in the same way. A line that joins no gnd label in the top cell is not
+  gnd, whatever ties it below or inside the cells.
+
+shielded:
+  Each edge of a route is read where it lies outside every instance's
+  bounding box. It is a side where the metal runs farther along the edge than
+  across it, and an end elsewhere, such as the end of a track or the step
+  where a via landing widens it; an end needs no shield. Looking straight out
+  from every point of a side, the first shape on the same layer must be gnd,
+  at most 3 um (SHIELD_SPACE) from the edge. A stretch fails where it sees
+  another net, a shape that no label names or its own route first, or nothing
+  within 3 um; with gnd on both sides of it along the same edge, such a
+  stretch is a gap in the shield. At an inside corner of the route a side
+  looks past the shield's corner into the channel along the other leg; that
+  stretch passes when it is no longer than the other leg's distance to its
+  shield, the channel's width. A route with an edge outside the instances
+  that is neither horizontal nor vertical fails, and so does one with no
+  side outside the instances.
+
 checks run:
   The MIM check runs on every layout. The ring check runs when --record
-  names a sizing record with a "rings" list.
+  names a sizing record with a "rings" list. The shield check runs on each
+  net that --shields names.
 
 exit status:
   0 when every check passes, 1 when the layout fails a check, 2 when an
@@ -428,8 +458,446 @@ def check_mim(layout: db.Layout, top: db.Cell) -> bool:
     return True
 
 
-# Checks by the record key that asks for them, each with the reader of its record entries;
-# the top level's shield check joins here
+# Shields of the top level's I and Q routes
+
+# Allow a shield up to 3 um from a route's edge: well under the 7 um at which Metal5 sits over the substrate,
+# so that the shield rather than a line beyond it takes the route's side field, and above the filter's own 1.8 um
+SHIELD_SPACE = 3.0
+
+# Distance past SHIELD_SPACE searched for a distant shield, only to report it
+FAR_LOOK = 10.0
+
+# Route layers with their label layers; labels use datatype 25, as layout/draw.py writes them
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+ROUTE_LAYERS = {"Metal5": (METAL5, (67, 25)), "TopMetal1": (TOPMETAL1, (126, 25))}
+GROUND = "gnd"
+
+# Outward directions of a side, each with the rotation that turns it north
+DIRECTIONS = {
+    (0, 1): ("north", db.Trans.R0),
+    (0, -1): ("south", db.Trans.R180),
+    (1, 0): ("east", db.Trans.R90),
+    (-1, 0): ("west", db.Trans.R270),
+}
+
+# Slab states that fail a side
+FAILING = ("open", "gap", "other", "own")
+
+# Longest list of unshielded stretches printed per net
+LISTED_STRETCHES = 20
+
+
+def read_shield_nets(text: str) -> list:
+    """Return the net names of a --shields list."""
+    names = [name.strip() for name in text.split(",")]
+    if not any(names):
+        raise InputError("--shields names no net")
+    for name in names:
+        if not name or any(character.isspace() for character in name):
+            raise InputError(f"--shields {text!r}: give net names separated by commas")
+        if name == GROUND:
+            raise InputError("--shields names gnd, which is the shield and not a shielded net")
+        if names.count(name) > 1:
+            raise InputError(f"--shields names {name} twice")
+    return names
+
+
+def point_title(point: db.Point, dbu: float) -> str:
+    return f"({point.x * dbu:.2f}, {point.y * dbu:.2f})"
+
+
+def vertices(region: db.Region) -> list:
+    """Return every vertex of a region's polygons, holes included."""
+    return [point for polygon in region.each() for edge in polygon.each_edge() for point in (edge.p1, edge.p2)]
+
+
+def contours(polygon: db.Polygon) -> list:
+    """Return the point lists of a polygon's hull and holes, each with the metal on its right."""
+    lists = [list(polygon.each_point_hull())]
+    return lists + [list(polygon.each_point_hole(number)) for number in range(polygon.holes())]
+
+
+@dataclass
+class Slab:
+    """One stretch of a side, in contour order, with what it sees looking out."""
+    start: db.Point
+    end: db.Point
+    # shielded, other, own, open, gap, corner, end or exempt
+    status: str
+    # From the route's edge to the first shape seen, in dbu
+    distance: int = 0
+    hit: "db.Polygon | None" = None
+    # The stretch in the frame that turns its side north: u0, u1 and the edge's height
+    place: tuple = ()
+
+    @property
+    def length(self) -> int:
+        return self.start.distance(self.end)
+
+
+@dataclass
+class Side:
+    layer: str
+    direction: tuple
+    slabs: list
+    concave_start: bool = False
+    concave_end: bool = False
+
+
+@dataclass
+class Frame:
+    """A route's neighbourhood on one layer, turned so that one outward direction points north."""
+    trans: db.Trans
+    route: db.Region
+    ground: db.Region
+    others: db.Region
+    exempt: db.Region
+    box: db.Box
+
+
+class TopMetal:
+    """The top cell's own shapes on the route layers, with their labels and the instance boxes."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        self.dbu = layout.dbu
+        self.metal, self.labels = {}, {}
+        for layer, (drawing, label) in ROUTE_LAYERS.items():
+            self.metal[layer] = own_shapes(layout, top, drawing).merged()
+            texts = db.Texts()
+            index = layout.find_layer(*label)
+            if index is not None:
+                for shape in top.shapes(index).each():
+                    if shape.is_text():
+                        texts.insert(shape.text)
+            self.labels[layer] = texts
+        self.cuts = own_shapes(layout, top, TOPVIA1)
+        boxes = [placement.bbox() for placement in top.each_inst()]
+        self.instances = len(boxes)
+        self.exempt = db.Region(boxes).merged() if boxes else db.Region()
+        self.names = {}
+
+    def grow(self, parts: dict) -> dict:
+        """Return every shape joined to the given ones through TopVia1 cuts that overlap them."""
+        while True:
+            cuts = self.cuts.overlapping(parts["Metal5"]) | self.cuts.overlapping(parts["TopMetal1"])
+            grown = {layer: parts[layer] | self.metal[layer].overlapping(cuts) for layer in ROUTE_LAYERS}
+            if all(grown[layer].count() == parts[layer].count() for layer in ROUTE_LAYERS):
+                return parts
+            parts = grown
+
+    def net(self, name: str) -> tuple:
+        """Return a net's shapes per layer, or None, and its labels that lie on no metal."""
+        seeds, stray = {}, []
+        for layer in ROUTE_LAYERS:
+            labels = db.Texts([text for text in self.labels[layer].each() if text.string == name])
+            seeds[layer] = self.metal[layer].interacting(labels)
+            stray += [(layer, text) for text in labels.not_interacting(self.metal[layer]).each()]
+        if all(seeds[layer].is_empty() for layer in ROUTE_LAYERS):
+            return None, stray
+        return self.grow(seeds), stray
+
+    def names_on(self, parts: dict) -> set:
+        return {text.string for layer in ROUTE_LAYERS for text in self.labels[layer].interacting(parts[layer]).each()}
+
+    def name_of(self, layer: str, piece: db.Polygon) -> str:
+        """Name the net of the shape that a piece was cut from, by its labels."""
+        shapes = self.metal[layer].interacting(db.Region(piece))
+        key = (layer, str(shapes.bbox()))
+        if key not in self.names:
+            seeds = {other: shapes if other == layer else db.Region() for other in ROUTE_LAYERS}
+            names = sorted(self.names_on(self.grow(seeds)))
+            self.names[key] = " and ".join(names) if names else "a shape that no label names"
+        return self.names[key]
+
+
+def own_shapes(layout: db.Layout, top: db.Cell, layer: tuple) -> db.Region:
+    """Return the shapes that the top cell itself holds on one layer."""
+    index = layout.find_layer(*layer)
+    return db.Region(top.shapes(index)) if index is not None else db.Region()
+
+
+def outward(start: db.Point, end: db.Point) -> "tuple | None":
+    """Return the outward direction of a contour edge, or None when the edge is neither horizontal nor vertical."""
+    dx, dy = end.x - start.x, end.y - start.y
+    if dx and dy:
+        return None
+    step = ((dx > 0) - (dx < 0), (dy > 0) - (dy < 0))
+    # Take the left-hand normal, since the metal lies on the right
+    return (-step[1], step[0])
+
+
+def leaves(start: db.Point, end: db.Point, direction: tuple) -> int:
+    """Return the sign of an edge's travel along a direction."""
+    along = (end.x - start.x) * direction[0] + (end.y - start.y) * direction[1]
+    return (along > 0) - (along < 0)
+
+
+def make_frames(route: db.Region, ground: db.Region, others: db.Region, exempt: db.Region, reach: int) -> dict:
+    """Turn a route's neighbourhood so that each outward direction points north in a frame of its own."""
+    area = db.Region(route.bbox().enlarged(reach, reach))
+    near = [region & area for region in (ground, others, exempt)]
+    frames = {}
+    for direction, (_, trans) in DIRECTIONS.items():
+        turned = route.transformed(trans)
+        frames[direction] = Frame(trans, turned, *(region.transformed(trans) for region in near), turned.bbox())
+    return frames
+
+
+def slice_side(frame: Frame, a: int, b: int, y0: int, space: int) -> list:
+    """Cut a side that faces north from a to b at height y0 into slabs, each with what it sees looking out."""
+    # Reach one dbu past the limit, so that a shield at the limit itself is seen
+    strip = db.Region(db.Box(a, y0, b, y0 + space + 1))
+    seen = [("shielded", frame.ground & strip), ("other", frame.others & strip), ("own", frame.route & strip)]
+    behind = frame.route & db.Region(db.Box(a, frame.box.bottom, b, y0))
+    exempt = frame.exempt & db.Region(db.Box(a, y0 - 1, b, y0))
+    # Measure how far the metal runs along the side, just inside it
+    skin = (frame.route & db.Region(db.Box(frame.box.left, y0 - 1, frame.box.right, y0))).merged()
+    along = skin.interacting(db.Region(db.Box(a, y0 - 1, b, y0))).bbox().width()
+
+    # Cut at every vertex of what the side sees, of the metal behind it and of the instance boxes
+    bounds = {a, b}
+    for region in [region for _, region in seen] + [behind, exempt]:
+        bounds |= {point.x for point in vertices(region) if a < point.x < b}
+    bounds = sorted(bounds)
+    slabs = []
+    for u0, u1 in zip(bounds, bounds[1:]):
+        place = (u0, u1, y0)
+        if (db.Region(db.Box(u0, y0 - 1, u1, y0)) - frame.exempt).is_empty():
+            slabs.append(("exempt", 0, None, place))
+            continue
+        # Call the slab an end where the metal runs no farther along the side than across it
+        column = behind & db.Region(db.Box(u0, frame.box.bottom, u1, y0))
+        depth = max((y0 - piece.bbox().bottom for piece in column.each() if piece.bbox().top == y0), default=0)
+        if along <= depth:
+            slabs.append(("end", 0, None, place))
+            continue
+        # Find the first shape seen looking out
+        window = db.Region(db.Box(u0, y0, u1, y0 + space + 1))
+        first = ("open", 0, None)
+        for status, region in seen:
+            pieces = region & window
+            if pieces.is_empty():
+                continue
+            nearest = min(pieces.each(), key=lambda piece: piece.bbox().bottom)
+            distance = nearest.bbox().bottom - y0
+            if first[0] == "open" or distance < first[1]:
+                first = (status, distance, nearest)
+        slabs.append(first + (place,))
+    return slabs
+
+
+def read_side(frame: Frame, start: db.Point, end: db.Point, space: int) -> list:
+    """Return the slabs of one contour edge in contour order, in the layout's coordinates."""
+    back = frame.trans.inverted()
+    p, q = frame.trans * start, frame.trans * end
+    slabs = []
+    for status, distance, piece, (u0, u1, y0) in slice_side(frame, min(p.x, q.x), max(p.x, q.x), p.y, space):
+        first, second = back * db.Point(u0, y0), back * db.Point(u1, y0)
+        hit = piece.transformed(back) if piece is not None else None
+        slabs.append(Slab(first, second, status, distance, hit, (u0, u1, y0)))
+    if p.x > q.x:
+        slabs = [Slab(slab.end, slab.start, slab.status, slab.distance, slab.hit, slab.place) for slab in reversed(slabs)]
+    return slabs
+
+
+def leading(slabs: list, status: str) -> list:
+    """Return the slabs of one status at the start of a list."""
+    run = []
+    for slab in slabs:
+        if slab.status != status:
+            break
+        run.append(slab)
+    return run
+
+
+def settle_corners(sides: list):
+    """Pass the stretch of a side that looks into the channel round an inside corner, where that channel is narrow.
+
+    Looking straight out, such a stretch sees past the shield's own corner into the channel between the
+    shield and the other leg. It passes when it is no longer than the other leg's distance to its shield,
+    which is that channel's width, so a shield whose corner is missing still fails.
+    """
+    passed = []
+    for number, side in enumerate(sides):
+        ahead, behind = sides[(number + 1) % len(sides)], sides[number - 1]
+        ends = []
+        if side.concave_end:
+            ends.append((side.slabs[::-1], ahead.slabs))
+        if side.concave_start:
+            ends.append((side.slabs, behind.slabs[::-1]))
+        for own, other in ends:
+            pocket = leading(own, "open")
+            beyond = other[len(leading(other, "open")):]
+            if pocket and beyond and beyond[0].status == "shielded" and sum(slab.length for slab in pocket) <= beyond[0].distance:
+                passed += pocket
+    for slab in passed:
+        slab.status = "corner"
+
+
+def mark_gaps(side: Side):
+    """Call an open stretch that has gnd on both sides of it along the same side a gap in the shield."""
+    slabs = side.slabs
+    number = 0
+    while number < len(slabs):
+        if slabs[number].status != "open":
+            number += 1
+            continue
+        last = number
+        while last + 1 < len(slabs) and slabs[last + 1].status == "open":
+            last += 1
+        if number > 0 and last + 1 < len(slabs) and slabs[number - 1].status == slabs[last + 1].status == "shielded":
+            for slab in slabs[number:last + 1]:
+                slab.status = "gap"
+        number = last + 1
+
+
+def stretch_reason(metal: TopMetal, frames: dict, side: Side, stretch: list, what: str, space: int) -> str:
+    """Say why a stretch of a side is not shielded."""
+    dbu = metal.dbu
+    status = stretch[0].status
+    if status == "gap":
+        return "a gap in the shield"
+    if status in ("other", "own"):
+        nearest = min(slab.distance for slab in stretch)
+        return f"{what} comes before any gnd, {nearest * dbu:.2f} um out"
+    # Look farther out for a shield that stands too far away
+    frame = frames[side.direction]
+    u0, u1 = min(slab.place[0] for slab in stretch), max(slab.place[1] for slab in stretch)
+    y0 = stretch[0].place[2]
+    far = frame.ground & db.Region(db.Box(u0, y0, u1, y0 + round((SHIELD_SPACE + FAR_LOOK) / dbu)))
+    reason = f"no gnd within {space * dbu:.2f} um"
+    if not far.is_empty():
+        reason += f", the nearest is {(far.bbox().bottom - y0) * dbu:.2f} um out"
+    return reason
+
+
+def side_failures(metal: TopMetal, name: str, frames: dict, side: Side, space: int) -> list:
+    """Return a line and a length for each stretch of a side that is not shielded."""
+    dbu = metal.dbu
+    # Join neighbouring slabs that fail for the same reason
+    stretches = []
+    for slab in side.slabs:
+        if slab.status not in FAILING:
+            stretches.append(None)
+            continue
+        what = "its own route" if slab.status == "own" else metal.name_of(side.layer, slab.hit) if slab.status == "other" else ""
+        if stretches and stretches[-1] and stretches[-1][0] == (slab.status, what):
+            stretches[-1][1].append(slab)
+        else:
+            stretches.append(((slab.status, what), [slab]))
+    failures = []
+    for (status, what), stretch in filter(None, stretches):
+        size = sum(slab.length for slab in stretch)
+        reason = stretch_reason(metal, frames, side, stretch, what, space)
+        # Print the stretch from its lower left end
+        first, last = sorted((stretch[0].start, stretch[-1].end), key=lambda point: (point.x, point.y))
+        failures.append((size, f"shield {name}: {side.layer} {DIRECTIONS[side.direction][0]} side not shielded from "
+                               f"{point_title(first, dbu)} to {point_title(last, dbu)} um, {size * dbu:.2f} um: {reason}"))
+    return failures
+
+
+def route_sides(polygon: db.Polygon, layer: str, frames: dict, space: int) -> tuple:
+    """Return the sides of each contour of a route polygon, and the edges that are neither horizontal nor vertical."""
+    groups, slanted = [], []
+    for points in contours(polygon):
+        sides = []
+        count = len(points)
+        for number in range(count):
+            before, start = points[number - 1], points[number]
+            end, after = points[(number + 1) % count], points[(number + 2) % count]
+            direction = outward(start, end)
+            if direction is None:
+                slanted.append((start, end))
+                sides.append(Side(layer, (0, 0), []))
+                continue
+            # Mark inside corners: the next edge leaves outward, or the last one came in from outside
+            side = Side(layer, direction, read_side(frames[direction], start, end, space),
+                        concave_start=leaves(before, start, direction) < 0, concave_end=leaves(end, after, direction) > 0)
+            sides.append(side)
+        groups.append(sides)
+    return groups, slanted
+
+
+def check_shield(metal: TopMetal, name: str, ground: dict) -> "str | None":
+    """Check one net's shields, print its failing stretches and verdict, and return a short failure or None."""
+    dbu = metal.dbu
+    route, stray = metal.net(name)
+    for layer, text in stray:
+        print(f"shield {name}: its label at {point_title(text.position(), dbu)} um on {layer} lies on no {layer} shape")
+    if route is None:
+        print(f"shield {name}: net not found")
+        return "net not found"
+    layers = [layer for layer in ROUTE_LAYERS if not route[layer].is_empty()]
+    print(f"shield {name}: route of {', '.join(plural(route[layer].count(), 'polygon') + ' on ' + layer for layer in layers)}")
+
+    # Refuse a route that top-cell metal joins to another label
+    joined = sorted(metal.names_on(route) - {name})
+    if joined:
+        print(f"shield {name}: fail, joined to {' and '.join(joined)} by top-cell metal")
+        return f"joined to {' and '.join(joined)}"
+
+    # Read every side of the route on each layer
+    space = round(SHIELD_SPACE / metal.dbu)
+    reach = round((SHIELD_SPACE + FAR_LOOK) / metal.dbu)
+    failures, problems, checked = [], [], 0
+    for layer in layers:
+        others = metal.metal[layer] - route[layer] - ground[layer]
+        frames = make_frames(route[layer], ground[layer], others, metal.exempt, reach)
+        for polygon in route[layer].each():
+            groups, slanted = route_sides(polygon, layer, frames, space)
+            # Read no slanted edge inside an instance box
+            slanted = [(start, end) for start, end in slanted
+                       if not db.Edges([db.Edge(start, end)]).outside_part(metal.exempt).is_empty()]
+            for start, end in slanted:
+                print(f"shield {name}: {layer} edge from {point_title(start, dbu)} to {point_title(end, dbu)} um "
+                      "is neither horizontal nor vertical, so its shield can't be read")
+                problems.append("an edge neither horizontal nor vertical")
+            for sides in groups:
+                settle_corners(sides)
+                for side in sides:
+                    mark_gaps(side)
+                    checked += sum(slab.length for slab in side.slabs if slab.status not in ("end", "exempt"))
+                    failures += side_failures(metal, name, frames, side, space)
+    for _, line in failures[:LISTED_STRETCHES]:
+        print(line)
+    if len(failures) > LISTED_STRETCHES:
+        print(f"shield {name}: ... and {len(failures) - LISTED_STRETCHES} more stretches not shielded")
+
+    # Give the verdict
+    if failures:
+        problems.insert(0, f"not shielded along {sum(size for size, _ in failures) * dbu:.2f} um of its sides")
+    elif not problems and checked == 0:
+        problems.append("no side outside the instances, so no shield was checked")
+    if problems:
+        print(f"shield {name}: fail, {'; '.join(dict.fromkeys(problems))}")
+        return "not shielded" if failures else "has " + problems[0].split(",")[0]
+    print(f"shield {name}: pass, both sides shielded along {checked * dbu:.2f} um of side on {' and '.join(layers)}")
+    return None
+
+
+def check_shields(layout: db.Layout, top: db.Cell, names: list) -> bool:
+    """Check the shields of each named net, print progress and verdict, and tell whether they passed."""
+    metal = TopMetal(layout, top)
+    print(f"shields: {', '.join(names)} on {' and '.join(ROUTE_LAYERS)}, gnd within {SHIELD_SPACE:.2f} um, "
+          f"{metal.instances} instance box{'' if metal.instances == 1 else 'es'} exempt")
+    ground, _ = metal.net(GROUND)
+    if ground is None:
+        print("shields: no gnd label on a Metal5 or TopMetal1 shape of the top cell")
+        ground = {layer: db.Region() for layer in ROUTE_LAYERS}
+    failed = []
+    for name in names:
+        failure = check_shield(metal, name, ground)
+        if failure:
+            failed.append(f"{name} {failure}")
+    if failed:
+        print(f"shields: fail, {'; '.join(failed)}")
+        return False
+    print(f"shields: pass, {len(names)} of {len(names)} nets shielded on both sides")
+    return True
+
+
+# Checks by the record key that asks for them, each with the reader of its record entries
 CHECKS = {"rings": (read_record, check_rings)}
 
 
@@ -452,28 +920,33 @@ def requested(record_path: Path) -> list:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
-        description="Check one layout: every Vmim cut on its MIM's top plate, and with a sizing record every substrate ring "
-                    "that the record places drawn, closed and contacted.",
+        description="Check one layout: every Vmim cut on its MIM's top plate, with a sizing record every substrate ring "
+                    "that the record places drawn, closed and contacted, and with --shields each named route between gnd shields.",
         epilog=DEFINITIONS,
         formatter_class=argparse.RawDescriptionHelpFormatter,
     )
     parser.add_argument("--gds", required=True, help="layout to check; its one top cell is checked")
     parser.add_argument("--record", help='sizing record with a "rings" list of {name, transistors}; '
                         "the ring check runs only with one")
+    parser.add_argument("--shields", metavar="NETS", help="comma-separated nets, such as i_p,i_n,q_p,q_n, whose routes "
+                        "in the top cell must run between gnd shields")
     arguments = parser.parse_args(argv)
     try:
         # Read every input before printing, so that an unreadable one prints nothing on stdout
         gds = Path(arguments.gds)
         record = Path(arguments.record) if arguments.record else None
         inputs = {key: CHECKS[key][0](record) for key in requested(record)} if record else {}
+        shields = read_shield_nets(arguments.shields) if arguments.shields is not None else []
         layout, top = read_layout(gds)
         print(f"check: {gds}, top cell {top.name}, " + (f"record {record}" if record else "no record, so no ring check"))
 
-        # Run the MIM check, then the checks that the record asks for
+        # Run the MIM check, then the checks that the record and the shield list ask for
         failed = [] if check_mim(layout, top) else ["mim"]
         for key, entries in inputs.items():
             if not CHECKS[key][1](layout, top, entries):
                 failed.append(key)
+        if shields and not check_shields(layout, top, shields):
+            failed.append("shields")
     except InputError as error:
         print(f"check: {error}", file=sys.stderr)
         return 2
@@ -482,7 +955,7 @@ def main(argv: list[str] | None = None) -> int:
         reason = str(error).splitlines()[0] if str(error) else ""
         print(f"check: crashed: {type(error).__name__}: {reason}", file=sys.stderr)
         return 2
-    names = ["mim", *inputs]
+    names = ["mim", *inputs] + (["shields"] if shields else [])
     if failed:
         print(f"check: fail in {' and '.join(failed)}")
         return 1
