@@ -80,13 +80,16 @@ update-netlists: netlists
 	cp build/netlist/vector_modulator.spice netlist/vector_modulator.spice
 
 # Draw the layouts
-layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds
+layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/output.gds
 
 build/gds/polyphase.gds: $(VENV)/.done build/sizing/polyphase.json layout/polyphase.py layout/draw.py
 	$(PY) layout/polyphase.py --record build/sizing/polyphase.json --output $@
 
 build/gds/gilbert_vga.gds: $(VENV)/.done build/sizing/gilbert_vga.json layout/gilbert_vga.py layout/draw.py
 	$(PY) layout/gilbert_vga.py --record build/sizing/gilbert_vga.json --output $@
+
+build/gds/output.gds: $(VENV)/.done build/sizing/output.json layout/output.py layout/rows.py layout/draw.py
+	$(PY) layout/output.py --record build/sizing/output.json --output $@
 
 build/gds/bias.gds build/gds/control.gds: build/gds/%.gds: $(VENV)/.done build/netlist/%.spice layout/%.json layout/rows.py layout/draw.py
 	$(PY) layout/rows.py --netlist build/netlist/$*.spice --cell $* --plan layout/$*.json --output $@
@@ -97,6 +100,7 @@ check-layouts: layouts
 	$(PY) layout/check.py --gds build/gds/gilbert_vga.gds --record build/sizing/gilbert_vga.json
 	$(PY) layout/check.py --gds build/gds/bias.gds
 	$(PY) layout/check.py --gds build/gds/control.gds
+	$(PY) layout/check.py --gds build/gds/output.gds
 
 # Run the tests
 test: $(VENV)/.done $(HDL21_VENV)/.done
