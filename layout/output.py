@@ -313,7 +313,6 @@ class OutputLayout:
         self.drain_bar = (bar_bottom, snap(bar_bottom + self.drain_height))
         self.node_x = snap(x + (strips[0] + strips[-1]) / 2)
         self.node_y = snap(bar_bottom + self.drain_height / 2)
-        self.bleed_bottom = bottom
 
     def column(self, x: float, bottom: float, top: float):
         """Draw a column of Via1 cuts along a source strip on both sides."""
@@ -452,7 +451,6 @@ class OutputLayout:
 
     def ring_and_lines(self):
         """Draw the substrate ring, the vertical lines that reach the edges and the port leads."""
-        d = self.drawing
         self.inner_top = snap(self.rail[1] + RING_MARGIN)
         self.outer = self.ring(0.0, self.inner_right, self.inner_top)
         top = self.outer[3]
