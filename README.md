@@ -104,7 +104,7 @@ The same run passes drc, lvs and pex of `gilbert_vga`, with 254 fF and 261 resis
 
 ## Bias cell
 
-The cell holds the modulator's current reference, the tail sinks of both VGAs, the bleed sources at the outputs with their common-mode loop, and the base levels that are referred to vcc. Every current in it is a copy of one reference unit, so the tails, the bleed and the levels all follow the same rppd corner.
+The cell holds the modulator's current reference, the tail sinks of both VGAs, the common-mode loop that drives the output cell's bleed sources, and the base levels that are referred to vcc. Every current in it is a copy of one reference unit, so the tails, the bleed and the levels all follow the same rppd corner.
 
 The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 of Nx 1 in parallel, and 32 in parallel with an rppd in their emitter, run at equal currents from an sg13_hv_pmos mirror. Both sides are repeated because the kit gives each npn13G2 instance 10 % sigma of emitter area, and the delta V_BE would otherwise carry about 4 % sigma. Two sg13_hv_nmos in a stack hold both collectors at the same voltage, so a second rppd across the eight-device branch carries V_BE over its resistance. The branch current is therefore a delta V_BE term plus a V_BE term, and the sizing picks the second resistor that keeps the current times an rppd flattest from -40 to 85 degrees. A start-up branch compares a copy of the reference current with a weak pull-up and pulls the mirror's gate down until the core conducts.
 
@@ -113,9 +113,9 @@ The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 
 | vcc, gnd | supply | 3.3 V nominal |
 | tail_i_p, tail_i_n, tail_q_p, tail_q_n | output | tail sinks of the two VGAs, 3 mA each at tt, from sg13_hv_nmos of L 1 um |
 | tail_ground | ground | sources of the tails and drains of the replica and lower-base followers, joined to gnd at the top level |
-| bleed_supply | supply | sources of the bleed devices, joined to vcc at the top level |
-| out_p, out_n | output | bleed drains, each an sg13_lv_pmos of W 240 um and L 0.2 um at the output |
-| sense_p, sense_n | input | common-mode sensing through 10 kOhm rppd, joined to the outputs at the top level |
+| bleed_supply | supply | source of the bleed's nominal copy and plate of the loop's compensation, joined to vcc at the top level |
+| bleed_gate | output | gate line of the output cell's bleed sources |
+| common_mode | input | output common mode from the output cell's sense resistors |
 | vb | output | lower-pair base level 1.6 V under vcc, from an sg13_hv_pmos follower in its own well |
 | cascode | output | cascode base level 0.25 V under vcc |
 | off | output | off level of the quad lines, 1.7 V under vcc |
@@ -124,7 +124,7 @@ The reference is a V_BE plus delta V_BE core without an amplifier. Four npn13G2 
 
 The lower-base level and the replica level each come from an sg13_hv_pmos source follower in its own well, whose gate sits a resistor drop under vcc. The lower-base follower carries four reference units less the lower pairs' base currents, at about the replica follower's current density, so the two levels track. No npn13G2 of the cell sits across more than one V_BE. An npn13G2 follower with its collector on vcc would see 1.6 V, over the limit, and its V_BE would pull the level down by 65 mV at -40 degrees, whereas the PMOS follower's gate-source voltage grows in the cold and lifts the level by 0.10 V at slow_cold, as the sizing table below shows, which adds to the tails' headroom.
 
-The common-mode loop compares the mean of the two outputs with a level 0.6 V under vcc in an sg13_hv_nmos pair and drives the bleed gates. Its output current flows through an 80 kOhm rppd into a diode-connected copy of the bleed that a reference copy biases, so that with no correction the bleed carries its nominal 5 mA from the reference, and the loop trims around it. The 80 kOhm sets the loop gain without moving its unity-gain frequency, and a 50 um MIM capacitor from the gate line to vcc sets the dominant pole. Each level line is decoupled to gnd by a 20 um MIM capacitor. The tails and the bleed have their own ground and supply ports, because their 12 mA and 10 mA in the cell's shared wiring lifted the reference's ground by 25 mV in the first extraction and put the reference 6 % off.
+The common-mode loop compares the mean of the two outputs, which the output cell's sense resistors give on common_mode, with a level 0.6 V under vcc in an sg13_hv_nmos pair and drives the bleed gates on bleed_gate. Its output current flows through an 80 kOhm rppd into a diode-connected copy of the bleed that a reference copy biases, so that with no correction the bleed carries its nominal 5 mA from the reference, and the loop trims around it. The 80 kOhm sets the loop gain without moving its unity-gain frequency, and a 50 um MIM capacitor from the gate line to vcc sets the dominant pole. Each level line is decoupled to gnd by a 20 um MIM capacitor. The tails and the bleed had their own ground and supply ports before the bleed moved to the output cell, because their 12 mA and 10 mA in the cell's shared wiring lifted the reference's ground by 25 mV in the first extraction and put the reference 6 % off.
 
 ## Control cell
 
@@ -206,6 +206,31 @@ The rows below are the plan's budgets and the issue's limits for the two cells, 
 | control_hv_voltage | at most 3.63 V | 3.629 V | fast_hot |
 
 The hv rows sit at the supply itself, because the start-up pull-up and the sign inverters hold a gate at one rail and a source at the other. The same run passes drc, lvs and pex of both cells. The bias cell measures 434.2 um by 565.8 um and the control cell 332.1 um by 430.9 um. The row placer spends most of that on one routing channel per row, so the two cells take more than the area goal of 0.25 mm2 for the whole modulator. The extracted reference sits 1.7 % under the schematic's at tt, and the extracted tails carry 2.9 mA where the schematic's carry 3.0 mA, from the drop along their ground port's wiring.
+
+## Output cell
+
+The cell holds what the output nodes carry at the output join: the two loads, the two sg13_lv_pmos bleed sources, the two common-mode sense resistors and the two output coupling capacitors. The bias cell keeps the loop amplifier and the bleed's nominal mirror and drives the bleed gates through one decoupled line, so that no output node runs to the bias cell (design review, fourth review row 1).
+
+| port | direction | description |
+|---|---|---|
+| out_p, out_n | inout | the VGAs' joined collectors, the loads and the bleed drains |
+| rfout_p, rfout_n | output | RF output behind the coupling capacitors |
+| bleed_gate | input | bleed gate line from the bias cell's common-mode loop, decoupled to vcc here |
+| common_mode | output | mean of the two outputs through the sense resistors, decoupled to gnd here |
+| vcc, gnd | supply | 3.3 V nominal |
+
+| device | kind | size |
+|---|---|---|
+| load_p, load_n | rppd, vcc to each output | 600 ohm, W 4 um |
+| bleed_p, bleed_n | sg13_lv_pmos | W 240 um, L 0.2 um, 24 fingers |
+| sense_p, sense_n | rppd to common_mode | about 10 kOhm, W 0.5 um, L 20 um |
+| couple_p, couple_n | cap_cmim, top plate on the output, bottom plate on the port | side from the top-level sizing |
+| gate_decoupling | cap_cmim, bleed_gate to vcc | 20 um |
+| sense_decoupling | cap_cmim, common_mode to gnd | 10 um |
+
+`vilma/sizing/output.py` lists the devices from the VGA's record into `build/sizing/output.json`, `generators/output.py` writes `netlist/output.spice`, and `layout/output.py` draws the cell from the record. The p side lies above the centre line and the n side is its mirror image. The two bleeds sit back to back in one NWell over a shared vcc source bar, and each drain runs on Metal1 only to a bar with one via stack to TopMetal1, because Metal2 over the drains added 35 fF per output in a trial extraction. The outputs enter at the left on 6 um TopMetal1 leads, the ports leave at the right on Metal5, the bleed gate and common-mode lines arrive at the bottom edge, and a 12 um Metal4 vcc rail runs along the top and bottom. A closed p+ substrate ring on gnd surrounds the cell, which measures 111.6 um by 181.2 um.
+
+Magic's extraction with `parasitics = "rc"` gives 56.1 fF of wiring on each output node, of which 32.5 fF to vcc, mostly the bleed's finger strips, and 14.5 fF to gnd. At 0.57 dB of S21 per 100 fF that costs about 0.32 dB. The cell passes drc, lvs and pex in the sign-off.
 
 ## Planted faults
 
