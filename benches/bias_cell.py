@@ -1,4 +1,4 @@
-"""Bias cell bench on the cell alone."""
+"""Bias cell bench with the output cell."""
 
 import argparse
 import json
@@ -14,18 +14,25 @@ from vilma import simulate
 # Cell and its ports in order, with the bench net on each
 CELL = "bias"
 PORTS = (
-    "vcc", "gnd", "tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n", "out_p", "out_n",
-    "sense_p", "sense_n", "vb", "cascode", "off", "replica", "reference_i", "reference_q", "tail_ground", "bleed_supply",
+    "vcc", "gnd", "tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n", "bleed_gate", "common_mode",
+    "vb", "cascode", "off", "replica", "reference_i", "reference_q", "tail_ground", "bleed_supply",
 )
 TAILS = ("tail_i_p", "tail_i_n", "tail_q_p", "tail_q_n")
 REFERENCES = ("reference_i", "reference_q")
 INSTANCE = "xdut"
 
-# Bench nets with the common-mode loop closed, each sense port on its output
+# Bench nets with the common-mode loop closed
 # The top level joins the tail ground to gnd and the bleed supply to vcc
-CLOSED_NETS = {port: f"bench_{port}" for port in PORTS} | {
-    "gnd": "0", "tail_ground": "0", "bleed_supply": "bench_vcc", "sense_p": "bench_out_p", "sense_n": "bench_out_n",
-}
+CLOSED_NETS = {port: f"bench_{port}" for port in PORTS} | {"gnd": "0", "tail_ground": "0", "bleed_supply": "bench_vcc"}
+
+# Output cell from its schematic, which holds the loads, the bleed devices and the sense resistors
+OUTPUT_CELL = "output"
+OUTPUT_PORTS = ("vcc", "gnd", "out_p", "out_n", "rfout_p", "rfout_n", "bleed_gate", "common_mode")
+OUTPUT_INSTANCE = "xoutput"
+OUTPUT_NETLIST = Path(__file__).resolve().parents[1] / "netlist" / "output.spice"
+
+# Output cell's bench nets, on the bias cell's bleed gate and common mode with the loop closed
+OUTPUT_CLOSED_NETS = {port: f"bench_{port}" for port in OUTPUT_PORTS} | {"gnd": "0"}
 
 # The control cell's PMOS diode, which holds each reference port this far under vcc
 REFERENCE_DROP_V = 1.0
@@ -34,8 +41,7 @@ REFERENCE_DROP_V = 1.0
 VB_LOAD_A = 40e-6
 CASCODE_LOAD_A = 20e-6
 
-# Output port coupling, as in the VGA benches, and the number of VGAs on each output
-COUPLING_F = 5e-12
+# Number of VGAs on each output
 VGAS = 2
 
 # Temperature sweep of the reference, in degrees Celsius
@@ -99,7 +105,7 @@ def load_record(bias_path: Path, vga_path: Path) -> dict:
     try:
         found["load"] = {
             key: number(vga["load"][key], f"load.{key} of {vga_path}")
-            for key in ("load_ohm", "node_capacitance_f", "port_ohm")
+            for key in ("node_capacitance_f", "port_ohm")
         }
     except KeyError as error:
         raise BenchError(f"the sizing record {vga_path} has no {error.args[0]}; run make sizing") from None
@@ -125,8 +131,12 @@ def source_value(value: float, ramped: bool = True) -> str:
     return f"dc {value!r} pwl(0 0 {RAMP_S!r} {value!r})"
 
 
-def surroundings(settings: Settings, record: dict, nets: dict[str, str], ramped: bool = True) -> list[str]:
-    """Return the ideal circuit around the cell, its supply ramping in a transient if asked."""
+def surroundings(settings: Settings, record: dict, nets: dict[str, str], output_nets: dict[str, str], ramped: bool = True) -> list[str]:
+    """Return the circuit around the cell, its supply ramping in a transient if asked.
+
+    The output cell's schematic sits at the outputs and the rest is ideal: the VGAs' tails, output
+    currents and node capacitance, the control cell's reference diodes and the 50 ohm ports.
+    """
     levels, load = record["levels"], record["load"]
 
     def ramp(value: float) -> str:
@@ -149,20 +159,26 @@ def surroundings(settings: Settings, record: dict, nets: dict[str, str], ramped:
         f"Ivb {nets['vb']} 0 {ramp(VB_LOAD_A)}",
         f"Icascode {nets['cascode']} 0 {ramp(CASCODE_LOAD_A)}",
         "",
-        "* Outputs: load, both VGAs' nodes, the port behind its coupling and the VGAs' current,",
-        "* half of all four tails on each side; each tail source's current is negative as it feeds the cell",
+        "* Outputs: both VGAs' nodes and current, half of all four tails on each side, and the",
+        "* port behind the output cell's coupling; each tail source's current is negative as it feeds the cell",
     ]
     tails = " + ".join(f"i(V{tail})" for tail in TAILS)
     for side in ("p", "n"):
-        output = nets[f"out_{side}"]
+        output = output_nets[f"out_{side}"]
         lines += [
-            f"Rload_{side} {vcc} {output} {load['load_ohm']!r}",
             f"Cnode_{side} {output} 0 {VGAS * load['node_capacitance_f']!r}",
-            f"Ccouple_{side} {output} bench_port_{side} {COUPLING_F!r}",
-            f"Rport_{side} bench_port_{side} 0 {load['port_ohm']!r}",
             f"Bsink_{side} {output} 0 I = -({tails}) / 2",
+            f"Rport_{side} {output_nets[f'rfout_{side}']} 0 {load['port_ohm']!r}",
         ]
-    lines += ["", "* Cell under test", f"{INSTANCE} {' '.join(nets[port] for port in PORTS)} {CELL}", ""]
+    lines += [
+        "",
+        "* Output cell: loads, bleed devices, sense resistors and coupling",
+        f"{OUTPUT_INSTANCE} {' '.join(output_nets[port] for port in OUTPUT_PORTS)} {OUTPUT_CELL}",
+        "",
+        "* Cell under test",
+        f"{INSTANCE} {' '.join(nets[port] for port in PORTS)} {CELL}",
+        "",
+    ]
     return lines
 
 
@@ -170,18 +186,22 @@ def sweep_points() -> list[float]:
     return list(range(SWEEP_START_C, SWEEP_STOP_C + 1, SWEEP_STEP_C))
 
 
-def circuit(settings: Settings, record: dict) -> list[str]:
+def includes(settings: Settings, output: Path) -> list[str]:
+    """Return the include lines: models, the cell under test and the output cell's schematic."""
+    return [f".include {settings.header}", f".include {settings.netlist}", f".include {output}"]
+
+
+def circuit(settings: Settings, record: dict, output: Path) -> list[str]:
     """Return the bench circuit from its title line up to its control section."""
     return [
         f"* {CELL} cell bench at {settings.corner}",
-        f".include {settings.header}",
-        f".include {settings.netlist}",
+        *includes(settings, output),
         "",
-        *surroundings(settings, record, CLOSED_NETS),
+        *surroundings(settings, record, CLOSED_NETS, OUTPUT_CLOSED_NETS),
     ]
 
 
-def control(probed: list) -> list[str]:
+def control(probed: list, probe_nets: dict[str, str]) -> list[str]:
     """Return the control lines of the temperature sweep, the operating point and the start-up."""
     lines = [
         "* Sweep temperature before the transient: after one, ngspice 45 gives this sweep",
@@ -203,7 +223,7 @@ def control(probed: list) -> list[str]:
         "let reference_operating = i(Vreference_i)",
         "print reference_operating",
     ]
-    terminal_lines, _ = devices.print_lines(probed, INSTANCE, CLOSED_NETS)
+    terminal_lines, _ = devices.print_lines(probed, INSTANCE, probe_nets)
     lines += terminal_lines
     lines += [
         "* Start up from a supply ramp, beginning from the sources' values at time zero.",
@@ -218,15 +238,14 @@ def control(probed: list) -> list[str]:
     return lines
 
 
-def off_state_deck(settings: Settings, record: dict) -> str:
+def off_state_deck(settings: Settings, record: dict, output: Path) -> str:
     """Return a deck that starts the transient at full supply with the reference core held off."""
     held = " ".join(f"v({INSTANCE}.{net})={settings.vdd!r}" if value == "vdd" else f"v({INSTANCE}.{net})={value}" for net, value in OFF_STATE.items())
     lines = [
         f"* {CELL} cell start-up from the off state at {settings.corner}",
-        f".include {settings.header}",
-        f".include {settings.netlist}",
+        *includes(settings, output),
         "",
-        *surroundings(settings, record, CLOSED_NETS, ramped=False),
+        *surroundings(settings, record, CLOSED_NETS, OUTPUT_CLOSED_NETS, ramped=False),
         "* Hold the core off at the start of the transient",
         f".ic {held}",
         ".control",
@@ -242,6 +261,32 @@ def off_state_deck(settings: Settings, record: dict) -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+def read_output_cell(path: Path, output_nets: dict[str, str]) -> tuple[list, dict[str, str]]:
+    """Return the output cell's MOS as placed in the bench, and the bench node of each of their terminals.
+
+    The bench instantiates the output cell from its schematic, so a missing netlist, subcircuit or
+    bleed device fails the bench before it simulates.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the output cell's schematic netlist {path} is missing; the bench instantiates its subcircuit {OUTPUT_CELL} at the outputs")
+    try:
+        found = devices.read_mos(path, OUTPUT_CELL, OUTPUT_PORTS)
+    except devices.DeviceError as error:
+        raise BenchError(f"cannot take the output cell from its schematic: {error}") from None
+    # Require the bleed devices, whose voltages the lv row reads
+    if not any(device.family == "lv" for device in found):
+        raise BenchError(f"the subcircuit {OUTPUT_CELL} in {path} holds no lv MOS, so the bench has no bleed device")
+    return devices.beside(found, OUTPUT_INSTANCE, output_nets)
+
+
+def cell_nodes(settings: Settings, output: Path, nets: dict[str, str], output_nets: dict[str, str]) -> list[str]:
+    """Return the nodes to hold by nodesets: the cell's named nets, then the output cell's not yet named."""
+    nodes = nodesets.named_nets(settings.netlist, CELL, nets, INSTANCE)
+    nodes += [node for node in nodesets.named_nets(output, OUTPUT_CELL, output_nets, OUTPUT_INSTANCE) if node not in nodes]
+    return nodes
 
 
 def check_off_state_nets(path: Path):
@@ -290,7 +335,8 @@ def sweep(printed: dict) -> tuple[list[float], list[float]]:
 def voltage_figures(printed: dict, probed: list, nets: dict[str, str]) -> tuple[dict, list[str]]:
     """Return the largest terminal voltage per MOS family and the largest VCE, each with the device that sets it.
 
-    probed is the list of devices whose terminals the deck prints, the npn13G2 among them.
+    probed is the list of devices whose terminals the deck prints, the npn13G2 and the output cell's
+    devices among them, and nets the bench node of each terminal on a port.
     """
     try:
         found = devices.largest(probed, printed, nets)
@@ -315,7 +361,7 @@ def voltage_figures(printed: dict, probed: list, nets: dict[str, str]) -> tuple[
     return result, notes
 
 
-def figures(printed: dict, probed: list, record: dict, corner: str, held: dict) -> tuple[dict, list[str], list[str]]:
+def figures(printed: dict, probed: list, probe_nets: dict[str, str], record: dict, corner: str, held: dict) -> tuple[dict, list[str], list[str]]:
     """Return the figures, the progress notes and the notes for stderr; the start-up is the worse of both runs."""
     # Compare the sweep with the record's nominal
     nominal = nominal_current(record, corner)
@@ -339,7 +385,7 @@ def figures(printed: dict, probed: list, record: dict, corner: str, held: dict) 
     if start > 0.1 * operating:
         raise simulate.SimulationError(f"the off-state run began with {start * 1e6:.3f} uA, so the core was not held off")
     notes.append(f"reference {held_late * 1e6:.3f} uA {OFF_STATE_STOP_S * 1e6:g} us after the core was held off at full supply")
-    voltages, errors = voltage_figures(printed, probed, CLOSED_NETS)
+    voltages, errors = voltage_figures(printed, probed, probe_nets)
     result = {
         "reference_error_pct": error,
         "startup_ratio": startup_figure(late, held_late, operating),
@@ -352,15 +398,19 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog=".venv/bin/python benches/bias_cell.py",
         description=(
-            "Measure the bias cell alone under sign-off: reference error over temperature, start-up and the "
-            "largest MOS terminal voltage of each family and the largest VCE of any npn13G2. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+            "Measure the bias cell under sign-off, with the output cell's schematic at the outputs: reference error "
+            "over temperature, start-up, the largest MOS terminal voltage of each family and the largest VCE of any "
+            "npn13G2. The voltages cover every MOS of the extracted bias cell and the output cell's two sg13_lv_pmos "
+            "bleed devices, which come from its schematic. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
             "SIGNOFF_VDD and SIGNOFF_CORNER; exits non-zero with one line on stderr and no figure when an input "
             "or a simulation fails."
         ),
     )
     parser.add_argument("--record", default="build/sizing/bias.json", help="the bias sizing record")
     parser.add_argument("--vga-record", default="build/sizing/gilbert_vga.json", help="the VGA sizing record")
+    parser.add_argument("--output-netlist", default=str(OUTPUT_NETLIST), help="the output cell's schematic netlist")
     arguments = parser.parse_args(argv)
+    output = Path(arguments.output_netlist)
 
     # Read the inputs before simulating
     try:
@@ -377,22 +427,25 @@ def main(argv: list[str] | None = None) -> int:
         if not hbts:
             raise BenchError(f"the subcircuit {CELL} in {settings.netlist} holds no npn13G2")
         check_off_state_nets(settings.netlist)
-        nodes = nodesets.named_nets(settings.netlist, CELL, CLOSED_NETS, INSTANCE)
+        output_mos, output_probes = read_output_cell(output, OUTPUT_CLOSED_NETS)
+        nodes = cell_nodes(settings, output, CLOSED_NETS, OUTPUT_CLOSED_NETS)
     except (BenchError, devices.DeviceError) as error:
         print(f"bias_cell: {one_line(error)}", file=sys.stderr)
         return 2
     sample = f", sample {settings.seed}" if settings.seed else ""
     print(f"bias_cell: corner {settings.corner}{sample}, vcc {settings.vdd:g} V, nominal reference {nominal * 1e6:.3f} uA")
     print(f"bias_cell: {len(mos)} MOS and {len(hbts)} npn13G2 read from {settings.netlist}")
-    probed = mos + hbts
+    print(f"bias_cell: {len(output_mos)} MOS of the output cell read from its schematic {output}")
+    probed = mos + hbts + output_mos
+    probe_nets = CLOSED_NETS | output_probes
 
     # Run all analyses in one deck from the first operating point's solution, so that a mismatch sample holds across them
     print("bias_cell: running the temperature sweep, operating point and start-up, the operating point alone first")
     try:
-        printed = nodesets.run(circuit(settings, record), [], control(probed), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_cell")
+        printed = nodesets.run(circuit(settings, record, output), [], control(probed, probe_nets), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_cell")
         print("bias_cell: running the start-up from the off state at full supply")
-        held = simulate.run(off_state_deck(settings, record), settings.folder / "off_state", timeout=SIMULATION_TIMEOUT_S)
-        result, notes, errors = figures(printed, probed, record, settings.corner, held)
+        held = simulate.run(off_state_deck(settings, record, output), settings.folder / "off_state", timeout=SIMULATION_TIMEOUT_S)
+        result, notes, errors = figures(printed, probed, probe_nets, record, settings.corner, held)
     except simulate.SimulationError as error:
         print(f"bias_cell: {one_line(error)}", file=sys.stderr)
         return 1

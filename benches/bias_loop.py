@@ -12,12 +12,18 @@ import nodesets
 from bias_cell import BenchError, one_line, reading
 from vilma import simulate
 
-# Bench nets with the loop broken at the sense ports
-BROKEN_NETS = bias_cell.CLOSED_NETS | {"sense_p": "bench_sense_p", "sense_n": "bench_sense_n"}
+# Bench nets with the loop broken between the output cell's common mode and the bias cell's
+BROKEN_NETS = bias_cell.CLOSED_NETS
+BROKEN_OUTPUT_NETS = bias_cell.OUTPUT_CLOSED_NETS | {"common_mode": "bench_sensed"}
 
-# Break: an inductor closes the loop in DC, a capacitor drives each sense port in AC
-BREAK_HENRY = 1.0
-BREAK_FARAD = 1.0
+# Probe at the break: a series voltage source, which closes the loop in DC, and a shunt current
+# source into the sensed side, each driven alone in one of two sweeps (Middlebrook's double injection).
+# An inductor and capacitor break would drive the bias cell's common-mode port from an ideal source and
+# leave that port's gate and wiring load off the sensed node, whose source is the 5 kOhm of the sense
+# resistors. On the schematic at tt such a break reads 69.2 degrees where this probe reads 68.0, and
+# each 0.1 pF on the port costs about 2.6 degrees.
+VOLTAGE_PROBE = "Vprobe"
+CURRENT_PROBE = "Iprobe"
 
 # Frequency sweep of the loop gain
 POINTS_PER_DECADE = 20
@@ -35,48 +41,64 @@ def sweep_count() -> int:
     return round(POINTS_PER_DECADE * math.log10(STOP_HZ / START_HZ)) + 1
 
 
-def circuit(settings: bias_cell.Settings, record: dict) -> list[str]:
+def circuit(settings: bias_cell.Settings, record: dict, output: Path) -> list[str]:
     """Return the loop circuit from its title line up to its control section."""
-    nets = BROKEN_NETS
+    nets, output_nets = BROKEN_NETS, BROKEN_OUTPUT_NETS
     return [
         f"* {bias_cell.CELL} common-mode loop bench at {settings.corner}",
-        f".include {settings.header}",
-        f".include {settings.netlist}",
+        *bias_cell.includes(settings, output),
         "",
-        *bias_cell.surroundings(settings, record, nets),
-        "* Loop break at the sense ports, driven in common mode",
-        f"Lbreak_p {nets['out_p']} {nets['sense_p']} {BREAK_HENRY!r}",
-        f"Lbreak_n {nets['out_n']} {nets['sense_n']} {BREAK_HENRY!r}",
-        f"Cbreak_p {nets['sense_p']} bench_drive {BREAK_FARAD!r}",
-        f"Cbreak_n {nets['sense_n']} bench_drive {BREAK_FARAD!r}",
-        "Vdrive bench_drive 0 dc 0 ac 1",
+        *bias_cell.surroundings(settings, record, nets, output_nets),
+        *probe_lines(nets, output_nets),
+    ]
+
+
+def probe_lines(nets: dict[str, str], output_nets: dict[str, str]) -> list[str]:
+    """Return the probe between the output cell's sensed common mode and the bias cell's common-mode port."""
+    return [
+        "* Loop probe between the output cell's sensed common mode and the bias cell's common-mode port",
+        f"{VOLTAGE_PROBE} {nets['common_mode']} {output_nets['common_mode']} dc 0 ac 1",
+        f"{CURRENT_PROBE} 0 {output_nets['common_mode']} dc 0 ac 0",
     ]
 
 
 def control() -> list[str]:
-    """Return the control lines of the operating point and the loop-gain sweep."""
-    nets = BROKEN_NETS
+    """Return the control lines of the operating point and the two injection sweeps."""
+    nets, output_nets = BROKEN_NETS, BROKEN_OUTPUT_NETS
+    sensed, driven = output_nets["common_mode"], nets["common_mode"]
+    probe = VOLTAGE_PROBE.lower()
     lines = [
-        "* Operating point with the loop closed through the inductors",
+        "* Operating point with the loop closed through the probe",
         "op",
-        f"let output_p = v({nets['out_p']})",
-        f"let output_n = v({nets['out_n']})",
+        f"let output_p = v({output_nets['out_p']})",
+        f"let output_n = v({output_nets['out_n']})",
         "print output_p",
         "print output_n",
-        "* Loop gain, positive for negative feedback",
+        "* Inject a voltage in series: the sensed side's voltage over the bias side's",
         f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
-        f"let loop_gain = -(v({nets['out_p']}) + v({nets['out_n']})) / (v({nets['sense_p']}) + v({nets['sense_n']}))",
-        "let loop_points = length(frequency)",
-        "print loop_points",
+        f"let voltage_ratio = -v({sensed}) / v({driven})",
+        *sweep_lines("voltage", "voltage_ratio"),
+        "* Inject a current into the sensed side: the current into the sensed side over that into the bias side",
+        f"alter {probe} acmag = 0",
+        f"alter {CURRENT_PROBE.lower()} acmag = 1",
+        f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"let current_ratio = -(1 + i({probe})) / i({probe})",
+        *sweep_lines("current", "current_ratio"),
     ]
+    return lines
+
+
+def sweep_lines(label: str, vector: str) -> list[str]:
+    """Return the lines that print one sweep's point count, frequencies and complex ratios."""
+    lines = [f"let {label}_points = length(frequency)", f"print {label}_points"]
     for index in range(sweep_count()):
         lines += [
-            f"let loop_frequency_{index} = real(frequency[{index}])",
-            f"let loop_real_{index} = real(loop_gain[{index}])",
-            f"let loop_imaginary_{index} = imag(loop_gain[{index}])",
-            f"print loop_frequency_{index}",
-            f"print loop_real_{index}",
-            f"print loop_imaginary_{index}",
+            f"let {label}_frequency_{index} = real(frequency[{index}])",
+            f"let {label}_real_{index} = real({vector}[{index}])",
+            f"let {label}_imaginary_{index} = imag({vector}[{index}])",
+            f"print {label}_frequency_{index}",
+            f"print {label}_real_{index}",
+            f"print {label}_imaginary_{index}",
         ]
     return lines
 
@@ -86,16 +108,35 @@ def cm_error(output_p: float, output_n: float, vdd: float, target_v: float) -> f
     return 1000 * abs((output_p + output_n) / 2 - (vdd - target_v))
 
 
-def loop_curve(printed: dict) -> tuple[numpy.ndarray, numpy.ndarray]:
-    """Return the sweep's frequencies and complex loop gains, after checking the count."""
-    count = reading(printed, "loop_points")
+def ratio_curve(printed: dict, label: str) -> tuple[numpy.ndarray, numpy.ndarray]:
+    """Return one sweep's frequencies and complex ratios, after checking the count."""
+    count = reading(printed, f"{label}_points")
     if count != sweep_count():
-        raise simulate.SimulationError(f"the loop sweep gave {count:g} points, not {sweep_count()}")
-    frequencies = numpy.array([reading(printed, f"loop_frequency_{index}") for index in range(sweep_count())])
-    gains = numpy.array(
-        [complex(reading(printed, f"loop_real_{index}"), reading(printed, f"loop_imaginary_{index}")) for index in range(sweep_count())]
+        raise simulate.SimulationError(f"the {label} injection sweep gave {count:g} points, not {sweep_count()}")
+    frequencies = numpy.array([reading(printed, f"{label}_frequency_{index}") for index in range(sweep_count())])
+    ratios = numpy.array(
+        [complex(reading(printed, f"{label}_real_{index}"), reading(printed, f"{label}_imaginary_{index}")) for index in range(sweep_count())]
     )
-    return frequencies, gains
+    return frequencies, ratios
+
+
+def double_injection(voltage_ratio, current_ratio) -> numpy.ndarray:
+    """Return the loop gain from the voltage and current injection ratios, (Tv Ti - 1) / (Tv + Ti + 2)."""
+    voltage_ratio = numpy.asarray(voltage_ratio, dtype=complex)
+    current_ratio = numpy.asarray(current_ratio, dtype=complex)
+    denominator = voltage_ratio + current_ratio + 2
+    if numpy.any(denominator == 0):
+        raise simulate.SimulationError("the injection ratios give a loop gain with a zero denominator")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_curve(printed: dict) -> tuple[numpy.ndarray, numpy.ndarray]:
+    """Return the sweep's frequencies and complex loop gains from both injection sweeps."""
+    frequencies, voltage_ratio = ratio_curve(printed, "voltage")
+    current_frequencies, current_ratio = ratio_curve(printed, "current")
+    if not numpy.allclose(frequencies, current_frequencies, rtol=1e-9):
+        raise simulate.SimulationError("the two injection sweeps ran at different frequencies")
+    return frequencies, double_injection(voltage_ratio, current_ratio)
 
 
 def phase_margin(frequencies, gains) -> tuple[float, float, float]:
@@ -161,20 +202,24 @@ def main(argv: list[str] | None = None) -> int:
         prog=".venv/bin/python benches/bias_loop.py",
         description=(
             "Measure the bias cell's output common-mode loop under sign-off: common-mode error, phase margin, "
-            "unity-gain frequency and low-frequency loop gain. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+            "unity-gain frequency and low-frequency loop gain, with the output cell's schematic at the outputs and "
+            "the loop broken between its common mode and the bias cell's by a voltage and a current injection. Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
             "SIGNOFF_VDD and SIGNOFF_CORNER; exits non-zero with one line on stderr and no figure when an input "
             "or a simulation fails."
         ),
     )
     parser.add_argument("--record", default="build/sizing/bias.json", help="the bias sizing record")
     parser.add_argument("--vga-record", default="build/sizing/gilbert_vga.json", help="the VGA sizing record")
+    parser.add_argument("--output-netlist", default=str(bias_cell.OUTPUT_NETLIST), help="the output cell's schematic netlist")
     arguments = parser.parse_args(argv)
+    output = Path(arguments.output_netlist)
 
     # Read the inputs before simulating
     try:
         settings = bias_cell.read_settings()
         record = bias_cell.load_record(Path(arguments.record), Path(arguments.vga_record))
-        nodes = nodesets.named_nets(settings.netlist, bias_cell.CELL, BROKEN_NETS, bias_cell.INSTANCE)
+        bias_cell.read_output_cell(output, BROKEN_OUTPUT_NETS)
+        nodes = bias_cell.cell_nodes(settings, output, BROKEN_NETS, BROKEN_OUTPUT_NETS)
     except BenchError as error:
         print(f"bias_loop: {one_line(error)}", file=sys.stderr)
         return 2
@@ -184,7 +229,7 @@ def main(argv: list[str] | None = None) -> int:
     # Run the operating point and the sweep in one deck, so that a mismatch sample holds across both, from the first solution
     print("bias_loop: running the operating point and the loop-gain sweep, the operating point alone first")
     try:
-        printed = nodesets.run(circuit(settings, record), [], control(), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_loop")
+        printed = nodesets.run(circuit(settings, record, output), [], control(), nodes, settings.folder, SIMULATION_TIMEOUT_S, "bias_loop")
         result, notes = figures(printed, record, settings.vdd)
     except simulate.SimulationError as error:
         print(f"bias_loop: {one_line(error)}", file=sys.stderr)

@@ -1,7 +1,7 @@
 """Device terminal voltages of a cell."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # Kit MOS models by family
@@ -232,6 +232,24 @@ def read_kind(path: Path, cell: str, ports, kind: str) -> list:
     if found != wanted:
         raise DeviceError(f"the ports of {cell} in {path} are {' '.join(found)}, not {' '.join(wanted)}")
     return read_devices(cells, cell, "", {port: port for port in wanted}, "", kind)
+
+
+def beside(found: list, instance: str, port_nets: dict[str, str]) -> tuple[list, dict[str, str]]:
+    """Return the devices of a second instance in the bench, and the bench node of each of their terminals.
+
+    found holds the devices that read_mos or read_hbt gave for that instance's subcircuit, and port_nets
+    its bench net on each port. Each terminal is renamed "instance.net", so that it never meets a net of
+    the cell under test, and the returned mapping takes it to its bench net or, inside the instance, to
+    the instance path. Add the mapping to the cell's port nets for print_lines, largest and largest_vce.
+    """
+    prefix = f"{instance}."
+    nets = {}
+    for device in found:
+        for net in device.terminals:
+            node = port_nets.get(net, f"{prefix}{net}")
+            nets[f"{prefix}{net}"] = "0" if net == "0" else node
+    placed = [replace(device, name=prefix + device.name, terminals=tuple(prefix + net for net in device.terminals)) for device in found]
+    return placed, nets
 
 
 def probe(net: str, instance: str, port_nets: dict[str, str]) -> str | None:

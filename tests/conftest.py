@@ -87,6 +87,20 @@ def bias_netlists(tmp_path_factory, bias_record) -> dict:
 
 
 @pytest.fixture(scope="session")
+def output_netlist(tmp_path_factory, vga_record) -> Path:
+    """Generate the output cell's netlist from a fresh output record of the fresh VGA record."""
+    folder = tmp_path_factory.mktemp("output_netlist")
+    record = folder / "output.json"
+    result = run_tool([PYTHON, "-m", "vilma.sizing.output", "--vga", vga_record, "--output", record])
+    assert result.returncode == 0, result.stderr
+    path = folder / "output.spice"
+    result = run_tool([HDL21_PYTHON, ROOT / "generators" / "output.py", "--record", record, "--output", path])
+    assert result.returncode == 0, result.stderr
+    assert path.is_file()
+    return path
+
+
+@pytest.fixture(scope="session")
 def netlist_devices(generated_netlist) -> Counter:
     """Count the kit devices of the generated netlist by model."""
     counts = Counter()

@@ -13,6 +13,7 @@ import pytest
 
 from conftest import tt_header
 from vilma import kit, simulate
+from vilma.sizing import output as output_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON = ROOT / ".venv" / "bin" / "python"
@@ -73,9 +74,11 @@ def settings(monkeypatch, folder: Path, netlist_path: Path, corner: str = "tt"):
     return variables
 
 
-def run_bench(script: str, folder: Path, bias_record: Path, vga_record: Path, variables: dict):
-    """Run a bench as sign-off does and return its result and figures."""
+def run_bench(script: str, folder: Path, bias_record: Path, vga_record: Path, variables: dict, output: Path | None = None):
+    """Run a bench as sign-off does and return its result and figures, with the given output cell if any."""
     command = [str(PYTHON), str(BENCHES / script), "--record", str(bias_record), "--vga-record", str(vga_record)]
+    if output:
+        command += ["--output-netlist", str(output)]
     print(f"running: {' '.join(command)}")
     result = subprocess.run(
         ["taskset", "-c", "1", *command], cwd=ROOT, env={**os.environ, **variables}, capture_output=True, text=True, timeout=300
@@ -101,7 +104,7 @@ def figures_of(result, printed, names) -> dict:
 def test_read_mos_takes_both_forms(tmp_path):
     text = netlist(
         "* comment line",
-        "Xa out_p loop_out vcc vcc sg13_lv_pmos w=240u",
+        "Xa bleed_nominal bleed_gate vcc vcc sg13_lv_pmos w=240u",
         "+ l=0.2u ng=24 $ inline comment",
         "M2 a_3_n7# tail_gate gnd gnd sg13_hv_nmos w = 4u l = 4u",
         "Xr vcc a_3_n7# gnd rppd w=0.5u l=20u",
@@ -110,14 +113,14 @@ def test_read_mos_takes_both_forms(tmp_path):
     found = devices.read_mos(write(tmp_path, "cell.spice", text), "bias", bias_cell.PORTS)
     print(f"read: {found}")
     assert [(device.name, device.family, device.terminals) for device in found] == [
-        ("Xa", "lv", ("out_p", "loop_out", "vcc", "vcc")),
+        ("Xa", "lv", ("bleed_nominal", "bleed_gate", "vcc", "vcc")),
         ("M2", "hv", ("a_3_n7#", "tail_gate", "gnd", "gnd")),
     ]
 
 
 def test_read_hbt_takes_the_npn_lines(tmp_path):
     text = netlist(
-        "Xa out_p loop_out vcc vcc sg13_lv_pmos w=240u l=0.2u",
+        "Xa bleed_nominal bleed_gate vcc vcc sg13_lv_pmos w=240u l=0.2u",
         "Xq ref_collector ref_base a_5_n2# gnd npn13G2 Nx=1",
         "X7 ref_base ref_base gnd gnd npn13g2 nx=1",
         "Xr vcc a_3_n7# gnd rppd w=0.5u l=20u",
@@ -200,9 +203,9 @@ def test_missing_terminal_voltage_fails():
 @pytest.mark.parametrize(
     "line",
     [
-        "Xshort out_p loop_out vcc sg13_lv_pmos w=1u l=1u",
-        "Xword out_p loop_out vcc vcc sg13_lv_pmos w=1u stray l=1u",
-        "M3 out_p loop_out vcc vcc no_such_mos w=1u",
+        "Xshort bleed_nominal bleed_gate vcc sg13_lv_pmos w=1u l=1u",
+        "Xword bleed_nominal bleed_gate vcc vcc sg13_lv_pmos w=1u stray l=1u",
+        "M3 bleed_nominal bleed_gate vcc vcc no_such_mos w=1u",
     ],
 )
 def test_garbled_mos_line_fails(tmp_path, line):
@@ -213,7 +216,7 @@ def test_garbled_mos_line_fails(tmp_path, line):
 
 
 def test_ports_reordered_fail(tmp_path):
-    path = write(tmp_path, "cell.spice", netlist("Xa out_p loop_out vcc vcc sg13_lv_pmos w=1u").replace("out_p out_n", "out_n out_p", 1))
+    path = write(tmp_path, "cell.spice", netlist("Xa bleed_nominal bleed_gate vcc vcc sg13_lv_pmos w=1u").replace("bleed_gate common_mode", "common_mode bleed_gate", 1))
     with pytest.raises(devices.DeviceError, match="ports"):
         devices.read_mos(path, "bias", bias_cell.PORTS)
 
@@ -358,7 +361,87 @@ def test_positive_feedback_fails():
 
 def test_loop_curve_checks_the_count():
     with pytest.raises(simulate.SimulationError, match="140 points"):
-        bias_loop.loop_curve({"loop_points": 140.0})
+        bias_loop.loop_curve({"voltage_points": 140.0})
+
+
+def loaded_loop(frequency, sensed_f: float, input_f: float):
+    """Return the injection ratios and the loop gain of a loop with a 5 kOhm source into the sensed side.
+
+    The gain from the bias side to the source is 1000 with a pole at 100 kHz; the sensed side holds
+    sensed_f and the bias side input_f.
+    """
+    omega = 2 * math.pi * numpy.asarray(frequency)
+    gain = 1000 / (1 + 1j * frequency / 1e5)
+    source = 5e3 / (1 + 1j * omega * 5e3 * sensed_f)
+    load = 1 / (1j * omega * input_f)
+    voltage_ratio = gain + source / load
+    current_ratio = (1 + gain) * load / source
+    return voltage_ratio, current_ratio, gain * load / (load + source)
+
+
+def test_double_injection_against_a_loaded_loop():
+    frequency = frequencies()
+    voltage_ratio, current_ratio, loop = loaded_loop(frequency, 0.15e-12, 1e-12)
+    found = bias_loop.double_injection(voltage_ratio, current_ratio)
+    assert numpy.allclose(found, loop, rtol=1e-9)
+    # Show that the unloaded gain, which an ideal drive of the bias side reads, overstates the margin
+    margin, unity, _ = bias_loop.phase_margin(frequency, found)
+    unloaded, _, _ = bias_loop.phase_margin(frequency, 1000 / (1 + 1j * frequency / 1e5))
+    print(f"loaded loop {margin:.2f} deg at {unity:.4g} Hz, unloaded {unloaded:.2f} deg")
+    assert margin < unloaded - 1
+
+
+def test_double_injection_with_a_zero_denominator_fails():
+    with pytest.raises(simulate.SimulationError, match="zero denominator"):
+        bias_loop.double_injection([1.0, -1.0], [1.0, -1.0])
+
+
+def test_injection_sweeps_at_different_frequencies_fail():
+    printed = {}
+    for label, shift in (("voltage", 1.0), ("current", 1.01)):
+        printed[f"{label}_points"] = float(bias_loop.sweep_count())
+        for index, frequency in enumerate(frequencies()):
+            printed[f"{label}_frequency_{index}"] = frequency * shift
+            printed[f"{label}_real_{index}"] = 10.0
+            printed[f"{label}_imaginary_{index}"] = -1.0
+    with pytest.raises(simulate.SimulationError, match="different frequencies"):
+        bias_loop.loop_curve(printed)
+    printed["current_points"] = 140.0
+    with pytest.raises(simulate.SimulationError, match="current injection sweep gave 140 points"):
+        bias_loop.loop_curve(printed)
+
+
+def test_probe_in_ngspice_against_a_loaded_loop(tmp_path):
+    # Build the loaded loop of loaded_loop on the bench's net names, with 1 pF on the bias side
+    nets, output_nets = bias_loop.BROKEN_NETS, bias_loop.BROKEN_OUTPUT_NETS
+    driven, sensed = nets["common_mode"], output_nets["common_mode"]
+    circuit = [
+        "* loaded loop",
+        f"Eamplifier amplifier 0 {driven} 0 -1000",
+        "Rpole amplifier pole 1k",
+        f"Cpole pole 0 {1 / (2 * math.pi * 1e3 * 1e5)!r}",
+        "Ebuffer source 0 pole 0 1",
+        f"Rsource source {sensed} 5k",
+        f"Csensed {sensed} 0 0.15p",
+        f"Cinput {driven} 0 1p",
+        f"Voutput_p {output_nets['out_p']} 0 2.7",
+        f"Voutput_n {output_nets['out_n']} 0 2.7",
+        *bias_loop.probe_lines(nets, output_nets),
+    ]
+    printed = simulate.run("\n".join([*circuit, ".control", *bias_loop.control(), ".endc", ".end", ""]), tmp_path, timeout=60)
+    frequency, found = bias_loop.loop_curve(printed)
+    # Expect the sensed side loaded by both capacitors
+    expected = 1000 / (1 + 1j * frequency / 1e5) / (1 + 2j * math.pi * frequency * 5e3 * 1.15e-12)
+    # Compare up to 1 GHz, above which the printed digits no longer resolve the small loop gain
+    within = frequency <= 1e9
+    worst = numpy.max(numpy.abs(found[within] / expected[within] - 1))
+    print(f"largest relative difference from the hand loop gain up to 1 GHz {worst:.2e}")
+    assert worst < 1e-4
+    margin, unity, _ = bias_loop.phase_margin(frequency, found)
+    hand_margin, hand_unity, _ = bias_loop.phase_margin(frequency, expected)
+    print(f"margin {margin:.3f} deg at {unity:.5g} Hz, by hand {hand_margin:.3f} deg at {hand_unity:.5g} Hz")
+    assert margin == pytest.approx(hand_margin, abs=0.01)
+    assert unity == pytest.approx(hand_unity, rel=1e-4)
 
 
 # Schematic end to end
@@ -368,9 +451,9 @@ CELL_FIGURES = ("reference_error_pct", "startup_ratio", "hv_voltage_max_v", "lv_
 LOOP_FIGURES = ("cm_error_mv", "cm_phase_margin_deg", "cm_unity_hz", "cm_loop_gain_db")
 
 
-def test_cell_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists):
+def test_cell_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists, output_netlist):
     variables = settings(monkeypatch, tmp_path, bias_netlists["bias"])
-    result, printed = run_bench("bias_cell.py", tmp_path, bias_record, vga_record, variables)
+    result, printed = run_bench("bias_cell.py", tmp_path, bias_record, vga_record, variables, output_netlist)
     figures = figures_of(result, printed, CELL_FIGURES)
     nominal = json.loads(bias_record.read_text())["reference"]["current_a"]["tt"]
     assert f"nominal reference {nominal * 1e6:.3f} uA" in result.stdout
@@ -383,9 +466,9 @@ def test_cell_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, v
     assert 0.6 < figures["vce_max_v"] < 1.0
 
 
-def test_loop_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists):
+def test_loop_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists, output_netlist):
     variables = settings(monkeypatch, tmp_path, bias_netlists["bias"])
-    result, printed = run_bench("bias_loop.py", tmp_path, bias_record, vga_record, variables)
+    result, printed = run_bench("bias_loop.py", tmp_path, bias_record, vga_record, variables, output_netlist)
     figures = figures_of(result, printed, LOOP_FIGURES)
     target = VDD - json.loads(bias_record.read_text())["levels"]["target_v"]
     assert f"common-mode target {target:.4f} V" in result.stdout
@@ -395,6 +478,114 @@ def test_loop_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, bias_record, v
     assert figures["cm_loop_gain_db"] > 0
 
 
+# Output cell
+
+OUTPUT_LINE = "xoutput bench_vcc 0 bench_out_p bench_out_n bench_rfout_p bench_rfout_n bench_bleed_gate bench_common_mode output"
+
+
+def bench_settings(monkeypatch, folder: Path):
+    """Return the settings of one run on an empty netlist, for deck tests."""
+    (folder / "cell.spice").write_text("")
+    settings(monkeypatch, folder, folder / "cell.spice")
+    return bias_cell.read_settings()
+
+
+def test_output_ports_follow_the_output_sizing():
+    assert list(bias_cell.OUTPUT_PORTS) == output_sizing.OUTPUT_PORTS
+    assert f".SUBCKT output {' '.join(bias_cell.OUTPUT_PORTS)}" in bias_cell.OUTPUT_NETLIST.read_text()
+
+
+def test_cell_deck_instantiates_the_output_cell(tmp_path, monkeypatch):
+    record = bias_cell.load_record(*record_files(tmp_path))
+    lines = bias_cell.circuit(bench_settings(monkeypatch, tmp_path), record, bias_cell.OUTPUT_NETLIST)
+    print("\n".join(lines))
+    assert f".include {bias_cell.OUTPUT_NETLIST}" in lines
+    assert OUTPUT_LINE in lines
+    # Drive the same bleed gate and sense the same common mode from the bias cell
+    cell = next(line for line in lines if line.startswith("xdut "))
+    assert cell.split()[7:9] == ["bench_bleed_gate", "bench_common_mode"]
+    # Put the ports behind the coupling, and keep the VGAs' stand-ins on the outputs
+    for side in ("p", "n"):
+        assert f"Rport_{side} bench_rfout_{side} 0 50.0" in lines
+        assert f"Cnode_{side} bench_out_{side} 0 2e-13" in lines
+        assert any(line.startswith(f"Bsink_{side} bench_out_{side} 0 I = ") for line in lines)
+    assert not any(line.startswith(("Rload", "Ccouple")) for line in lines)
+    # Put the same output cell into the off-state deck
+    held = bias_cell.off_state_deck(bias_cell.read_settings(), record, bias_cell.OUTPUT_NETLIST).splitlines()
+    assert OUTPUT_LINE in held and f".include {bias_cell.OUTPUT_NETLIST}" in held
+
+
+def test_loop_deck_breaks_between_the_common_modes(tmp_path, monkeypatch):
+    record = bias_cell.load_record(*record_files(tmp_path))
+    lines = bias_loop.circuit(bench_settings(monkeypatch, tmp_path), record, bias_cell.OUTPUT_NETLIST)
+    print("\n".join(lines))
+    assert f".include {bias_cell.OUTPUT_NETLIST}" in lines
+    assert OUTPUT_LINE.replace("bench_common_mode output", "bench_sensed output") in lines
+    cell = next(line for line in lines if line.startswith("xdut "))
+    assert cell.split()[7:9] == ["bench_bleed_gate", "bench_common_mode"]
+    assert "Vprobe bench_common_mode bench_sensed dc 0 ac 1" in lines
+    assert "Iprobe 0 bench_sensed dc 0 ac 0" in lines
+
+
+@pytest.mark.parametrize("module", [bias_cell, bias_loop])
+def test_missing_output_netlist_fails(tmp_path, monkeypatch, capsys, module):
+    bias_record, vga_record = record_files(tmp_path)
+    settings(monkeypatch, tmp_path, ROOT / "netlist" / "bias.spice")
+    absent = tmp_path / "netlist" / "output.spice"
+    code = module.main(["--record", str(bias_record), "--vga-record", str(vga_record), "--output-netlist", str(absent)])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert code == 2
+    assert f"the output cell's schematic netlist {absent} is missing" in output.err
+    assert " = " not in output.out
+    assert not (tmp_path / "run").exists()
+
+
+OUTPUT_HEAD = ".subckt output vcc gnd out_p out_n rfout_p rfout_n bleed_gate common_mode"
+
+
+@pytest.mark.parametrize(
+    "lines, says",
+    [
+        ([OUTPUT_HEAD, "Xload_p vcc out_p gnd rppd w=4u l=9u", ".ends"], "holds no lv MOS"),
+        ([OUTPUT_HEAD.replace("out_p out_n", "out_n out_p"), "Xbleed_p out_p bleed_gate vcc vcc sg13_lv_pmos w=1u", ".ends"], "ports of output"),
+        ([OUTPUT_HEAD.replace("output", "outputs"), "Xbleed_p out_p bleed_gate vcc vcc sg13_lv_pmos w=1u", ".ends"], "no .subckt output"),
+        ([OUTPUT_HEAD, "Xbleed_p out_p bleed_gate vcc sg13_lv_pmos w=1u", ".ends"], "does not give drain"),
+        ([OUTPUT_HEAD, "Xbleed_p out_p bleed_gate vcc vcc sg13_lv_pmos w=1u"], "has no .ends"),
+    ],
+)
+def test_garbled_output_netlist_fails(tmp_path, lines, says):
+    path = write(tmp_path, "output.spice", "\n".join(lines) + "\n")
+    with pytest.raises(bias_cell.BenchError, match=re.escape(says)) as error:
+        bias_cell.read_output_cell(path, bias_cell.OUTPUT_CLOSED_NETS)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("bleed_first", [True, False])
+@pytest.mark.parametrize("bleed_larger", [True, False])
+def test_bleed_voltages_are_read_from_the_output_cell(bleed_first, bleed_larger):
+    placed, nets = bias_cell.read_output_cell(bias_cell.OUTPUT_NETLIST, bias_cell.OUTPUT_CLOSED_NETS)
+    assert sorted(device.name for device in placed) == ["xoutput.xbleed_n", "xoutput.xbleed_p"]
+    reference = devices.Mos("xbleed_reference", "sg13_lv_pmos", "lv", ("bleed_nominal", "bleed_nominal", "bleed_supply", "bleed_supply"))
+    found = placed + [reference] if bleed_first else [reference, *placed]
+    probe_nets = bias_cell.CLOSED_NETS | nets
+    lines, names = devices.print_lines(found, "xdut", probe_nets)
+    print("\n".join(lines))
+    # Probe the output cell's terminals on the bench's nets
+    assert f"let {names['xoutput.out_p']} = v(bench_out_p)" in lines
+    assert f"let {names['xoutput.bleed_gate']} = v(bench_bleed_gate)" in lines
+    # Put one device 1.3201 V across, just past the 1.32 V limit, and the other 0.8 V
+    past, under = 3.3 - 1.3201, 2.5
+    levels = {
+        "xoutput.out_p": past if bleed_larger else under, "xoutput.out_n": 2.7, "xoutput.bleed_gate": 2.6, "xoutput.vcc": 3.3,
+        "bleed_nominal": under if bleed_larger else past, "bleed_supply": 3.3,
+    }
+    volts, name = devices.largest(found, {names[net]: value for net, value in levels.items()}, probe_nets)["lv"]
+    print(f"largest lv terminal voltage {volts:.4f} V on {name}")
+    assert volts == pytest.approx(1.3201) and volts > 1.32
+    assert name == ("xoutput.xbleed_p" if bleed_larger else "xbleed_reference")
+
+
 # Start-up from the off state
 
 
@@ -402,7 +593,7 @@ def test_off_state_deck_holds_the_core(tmp_path, monkeypatch):
     settings_path = settings(monkeypatch, tmp_path, tmp_path / "cell.spice")
     bias_path, vga_path = record_files(tmp_path)
     (tmp_path / "cell.spice").write_text("")
-    text = bias_cell.off_state_deck(bias_cell.read_settings(), bias_cell.load_record(bias_path, vga_path))
+    text = bias_cell.off_state_deck(bias_cell.read_settings(), bias_cell.load_record(bias_path, vga_path), bias_cell.OUTPUT_NETLIST)
     assert settings_path["SIGNOFF_VDD"] == str(VDD)
     assert f".ic v(xdut.ref_gate)={VDD!r} v(xdut.ref_stack)=0" in text
     assert "pwl" not in text
@@ -414,7 +605,7 @@ def test_netlist_without_the_core_nets_fails(tmp_path):
         bias_cell.check_off_state_nets(path)
 
 
-def test_missing_start_up_kick_is_caught(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists):
+def test_missing_start_up_kick_is_caught(tmp_path, monkeypatch, bias_record, vga_record, bias_netlists, output_netlist):
     # Remove the start-up kick from the schematic and run at slow_cold, where leakage is least
     text = bias_netlists["bias"].read_text()
     assert "xstart_kick " in text
@@ -433,7 +624,7 @@ def test_missing_start_up_kick_is_caught(tmp_path, monkeypatch, bias_record, vga
     variables["SIGNOFF_HEADER"] = str(write(tmp_path, "cold.spice", "\n".join(cold)))
     variables["SIGNOFF_VDD"] = "2.97"
     variables["SIGNOFF_TEMP"] = "-40"
-    result, printed = run_bench("bias_cell.py", tmp_path, bias_record, vga_record, variables)
+    result, printed = run_bench("bias_cell.py", tmp_path, bias_record, vga_record, variables, output_netlist)
     figures = figures_of(result, printed, CELL_FIGURES)
     print(f"start-up ratio without the kick: {figures['startup_ratio']:.4f}")
     assert figures["startup_ratio"] < 0.5

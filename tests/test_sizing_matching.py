@@ -279,6 +279,7 @@ def made_records(folder: Path, sizing_record: Path) -> dict:
         "shares": {"state2": {"dc_share": 0.7}},
         "corners": [{"corner": "tt", "path_current_ma": 6.0}],
         "bleed": {"width_um": 240.0, "length_um": 0.2, "fingers": 24, "current_a": {"tt": 5e-3}},
+        "load": {"load_ohm": 600.0},
     }
     bias_record = {"sizes": vars(bias.Sizes()), "control_law": {"step_v": 0.05, "shares_tt": [0.05 * index for index in range(21)]}}
     paths = {"polyphase": Path(sizing_record), "vga": folder / "gilbert_vga.json", "bias": folder / "bias.json"}
