@@ -28,7 +28,7 @@ $(HDL21_VENV)/.done: generators/requirements.txt
 	touch $@
 
 # Size every cell and print its budgets per corner
-sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/output.json build/sizing/bias.json build/sizing/matching.json
+sizing: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/output.json build/sizing/bias.json build/sizing/matching.json build/sizing/vector_modulator.json
 
 build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga_input.json vilma/sizing/polyphase.py vilma/kit.py vilma/spec.py
 	$(PY) -m vilma.sizing.polyphase --spec $(SPEC) --limits $(LIMITS) --vga-input netlist/gilbert_vga_input.json --output $@
@@ -36,7 +36,7 @@ build/sizing/polyphase.json: $(VENV)/.done $(SPEC) $(LIMITS) netlist/gilbert_vga
 build/sizing/gilbert_vga.json: build/sizing/polyphase.json vilma/sizing/vga.py vilma/simulate.py
 	$(PY) -m vilma.sizing.vga --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --output $@
 
-build/sizing/output.json: build/sizing/gilbert_vga.json vilma/sizing/output.py vilma/sizing/devices.py
+build/sizing/output.json: build/sizing/gilbert_vga.json $(LIMITS) vilma/sizing/output.py vilma/sizing/modulator.py vilma/sizing/devices.py vilma/sizing/vga.py vilma/simulate.py
 	$(PY) -m vilma.sizing.output --limits $(LIMITS) --vga build/sizing/gilbert_vga.json --output $@
 
 build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma/sizing/output.py vilma/sizing/devices.py vilma/simulate.py
@@ -45,6 +45,11 @@ build/sizing/bias.json: build/sizing/gilbert_vga.json vilma/sizing/bias.py vilma
 # Predict the modulator's mismatch from every cell, with each source's part
 build/sizing/matching.json: build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/bias.json $(SPEC) $(LIMITS) vilma/sizing/matching.py vilma/sizing/vga.py vilma/sizing/bias.py vilma/sizing/polyphase.py vilma/simulate.py
 	$(PY) -m vilma.sizing.matching --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --vga build/sizing/gilbert_vga.json --bias build/sizing/bias.json --output $@
+
+# Print the top-level S21 per corner and the predicted table of the 16 states
+MODULATOR_RECORDS := build/sizing/polyphase.json build/sizing/gilbert_vga.json build/sizing/output.json build/sizing/bias.json build/sizing/matching.json
+build/sizing/vector_modulator.json: $(MODULATOR_RECORDS) $(SPEC) $(LIMITS) vilma/sizing/modulator.py vilma/sizing/output.py vilma/sizing/vga.py vilma/sizing/bias.py vilma/sizing/polyphase.py vilma/simulate.py
+	$(PY) -m vilma.sizing.modulator --spec $(SPEC) --limits $(LIMITS) --polyphase build/sizing/polyphase.json --vga build/sizing/gilbert_vga.json --output-record build/sizing/output.json --bias build/sizing/bias.json --output $@
 
 # Generate the schematic netlists and the VGA's input admittance; sign-off compares them with the committed ones
 netlists: build/netlist/polyphase.spice build/netlist/gilbert_vga.spice build/netlist/gilbert_vga_input.json build/netlist/bias.spice build/netlist/control.spice build/netlist/output.spice build/netlist/vector_modulator.spice
