@@ -135,9 +135,12 @@ def levels(setting: State, vdd: float) -> dict[str, float]:
 
 
 def source_lines(settings_list: list[State], vdd: float, nets: dict[str, str] = NETS) -> list[str]:
-    """Return the control port sources, each a table of the sweep's point, and the swept source."""
-    if len(settings_list) < 2:
-        raise BenchError("the sweep needs at least two settings")
+    """Return the control port sources, each a table of the sweep's point, and the swept source.
+
+    A single setting gets plain sources and no sweep.
+    """
+    if len(settings_list) == 1:
+        return [f"V{port} {nets[port]} 0 dc {value!r}" for port, value in levels(settings_list[0], vdd).items()]
     ordered = [settings_list[index] for index in sweep_order(settings_list)]
     lines = [f"Vsweep {SWEEP_NET} 0 dc 0"]
     for port in CONTROLS:
@@ -185,10 +188,15 @@ def sweep_lines(settings_list: list[State], readings, prepare: list[str] = ()) -
     """Return the control lines of the sweep over every setting and its printed readings.
 
     Each operating point after the first starts from the one before, so that the settings cost a few
-    iterations each where separate operating points each start cold. readings(index, point) gives the
+    iterations each where separate operating points each start cold. On the joined schematic at fast_hot
+    and fs_split, ngspice 45 finds neither this sweep's first point nor most cold operating points, and
+    neither nodesets of a converged state, gmin of 1e-10, supply ramps in 30 mV steps nor control steps of
+    10 mV carried it through every setting; the bench then fails. readings(index, point) gives the
     (name, expression) pairs of a setting, the expression ending in [point], and prepare holds lines
     that run after the sweep and before the readings.
     """
+    if len(settings_list) < 2:
+        raise BenchError("the sweep needs at least two settings")
     order = sweep_order(settings_list)
     lines = [
         "* Step through every setting, each from the solution of the one before",
@@ -253,7 +261,8 @@ def run(settings: Settings, settings_list: list[State], title: str, control_line
     cold, and nodesets of a first operating point would only add a second cold start.
     """
     started = time.monotonic()
-    print(f"{label}: running {len(settings_list)} settings in one sweep in ngspice in {settings.folder}")
+    words = f"{len(settings_list)} settings in one sweep" if len(settings_list) > 1 else "one setting"
+    print(f"{label}: running {words} in ngspice in {settings.folder}")
     printed = simulate.run(nodesets.bench_deck(circuit(settings, settings_list, title), control_lines), settings.folder, timeout=SIMULATION_TIMEOUT_S)
     print(f"{label}: ngspice took {time.monotonic() - started:.1f} s")
     return printed
