@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 import devices
+import numpy
 import nodesets
 import supply
 from run_settings import BenchError, one_line, read_settings, reading
 from supply import CELL, INSTANCE, NETS, PORTS, State
+from spicelib import RawRead
 from vilma import simulate
 
 # Extreme settings: both paths at zero and at full scale, each with both quadrant bits low and high,
@@ -31,7 +33,9 @@ OUTPUTS = ("out_p", "out_n")
 
 # Vector names of each setting's printed voltages
 SETTING_PREFIX = "setting_"
-SWEPT_PREFIX = "swept_"
+
+# Raw file of the sweep, in the run's folder
+RAW_FILE = "sweep.raw"
 
 
 def vector(index: int, name: str) -> str:
@@ -47,20 +51,50 @@ def tail_emitters(hbts: list) -> list:
     return found
 
 
-def control(settings_list: list[State], probed: list) -> list[str]:
-    """Return the control lines that sweep every setting and print every terminal voltage in each."""
-    names = devices.net_names(probed, NETS)
-    # Name each net's sweep vector once, so that each reading is one index into it
-    lines = []
-    probes = [(output, devices.probe(output, INSTANCE, NETS)) for output in OUTPUTS]
-    probes += [(name, devices.probe(net, INSTANCE, NETS)) for net, name in names.items()]
-    for name, expression in probes:
-        lines.append(f"let {SWEPT_PREFIX}{name} = {expression}")
+def control(settings_list: list[State]) -> list[str]:
+    """Return the control lines that sweep every setting and write its vectors to a raw file.
 
-    def readings(index: int, point: int):
-        return [(vector(index, name), f"{SWEPT_PREFIX}{name}[{point}]") for name, _ in probes]
+    Indexing each net's vector in ngspice's control language took over five minutes for the 20 settings
+    of the extracted top level, so the bench reads the voltages from the raw file instead.
+    """
+    return supply.sweep_lines(settings_list, lambda index, point: [], [f"write {RAW_FILE}"])
 
-    return supply.sweep_lines(settings_list, readings, lines)
+
+def trace_name(net: str) -> str:
+    """Return the raw file's name of a net's voltage as seen from the bench."""
+    return f"v({NETS[net]})" if net in NETS else f"v({INSTANCE}.{net})"
+
+
+def swept_readings(raw, settings_list: list[State], probed: list) -> dict[str, float]:
+    """Return each setting's output and terminal voltages from the sweep's raw file, under the names that figures reads."""
+    traces = {name.lower(): name for name in raw.get_trace_names()}
+    points = {index: point for point, index in enumerate(supply.sweep_order(settings_list))}
+    wanted = [(output, output) for output in OUTPUTS] + [(name, net) for net, name in devices.net_names(probed, NETS).items()]
+    readings = {}
+    for name, net in wanted:
+        if trace_name(net) not in traces:
+            raise simulate.SimulationError(f"the sweep wrote no voltage of net {net} ({trace_name(net)})")
+        wave = raw.get_trace(traces[trace_name(net)]).get_wave(0)
+        if len(wave) != len(settings_list):
+            raise simulate.SimulationError(f"the sweep wrote {len(wave)} points of net {net}, not {len(settings_list)}")
+        for index, point in points.items():
+            readings[vector(index, name)] = float(numpy.real(wave[point]))
+    return readings
+
+
+def read_raw(folder: Path):
+    """Return the sweep's raw file as spicelib reads it."""
+    path = Path(folder) / RAW_FILE
+    if not path.is_file():
+        raise simulate.SimulationError(f"the sweep wrote no raw file {path}")
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:  # spicelib raises several kinds on a damaged file
+        raise simulate.SimulationError(f"cannot read the raw file {path}: {one_line(error)}") from None
+    # Refuse a header that spicelib reads as no traces
+    if not raw.get_trace_names():
+        raise simulate.SimulationError(f"cannot read the raw file {path}: it holds no trace")
+    return raw
 
 
 def setting_values(printed: dict, index: int, probed: list) -> dict[str, float]:
@@ -172,7 +206,8 @@ def main(argv: list[str] | None = None) -> int:
 
     # Run every setting in one deck, so that a mismatch sample holds across them
     try:
-        printed = supply.run(settings, settings_list, "device voltage", control(settings_list, probed), "vce")
+        printed = supply.run(settings, settings_list, "device voltage", control(settings_list), "vce")
+        printed |= swept_readings(read_raw(settings.folder), settings_list, probed)
         result, notes = figures(printed, settings_list, probed, settings.vdd)
     except simulate.SimulationError as error:
         print(f"vce: {one_line(error)}", file=sys.stderr)

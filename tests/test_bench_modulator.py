@@ -435,3 +435,77 @@ def test_sweep_matches_separate_operating_points(tmp_path, schematic):
         )
         print(f"state {index}: {swept[f'supply_{index}'] * 1e3:.6f} mA swept, {alone['supply_alone'] * 1e3:.6f} mA alone")
         assert numpy.isclose(swept[f"supply_{index}"], alone["supply_alone"], rtol=1e-5)
+
+
+# Raw file of the sweep
+
+class FakeWave:
+    def __init__(self, values):
+        self.values = numpy.array(values)
+
+    def get_wave(self, step):
+        return self.values
+
+
+class FakeRaw:
+    """A raw file that holds the given traces."""
+
+    def __init__(self, traces: dict):
+        self.traces = traces
+
+    def get_trace_names(self):
+        return list(self.traces)
+
+    def get_trace(self, name):
+        return FakeWave(self.traces[name])
+
+
+def fake_raw(settings_list: list, voltages: list[dict], drop: str | None = None, short: bool = False) -> FakeRaw:
+    """Return a raw file of the sweep in its order, each net's voltage per setting."""
+    order = supply.sweep_order(settings_list)
+    nets = set(vce.OUTPUTS) | set(devices.net_names(PROBED, supply.NETS))
+    traces = {}
+    for net in nets:
+        values = [voltages[index][net] for index in order]
+        traces[vce.trace_name(net).upper()] = values[:-1] if short else values
+    if drop:
+        del traces[vce.trace_name(drop).upper()]
+    return FakeRaw(traces)
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_raw_readings_follow_the_sweep_order(worse_first):
+    print("checking that each setting's voltages come from its own sweep point")
+    settings_list = [setting("high", wi=0.9, si=True), setting("low", wi=0.1)]
+    worse, better = changed(collector_q_p=2.2), NOMINAL
+    voltages = [worse, better] if worse_first else [better, worse]
+    readings = vce.swept_readings(fake_raw(settings_list, voltages), settings_list, PROBED)
+    printed = printout(settings_list, voltages)
+    for name, value in readings.items():
+        assert value == pytest.approx(printed[name])
+    result, notes = vce.figures(printed | readings, settings_list, PROBED, VDD)
+    assert result["vce_max_v"] == pytest.approx(2.2 - 0.88)
+    assert ("high" if worse_first else "low") in notes[0]
+
+
+def test_raw_without_a_net_fails():
+    settings_list = [setting("one"), setting("two", si=True)]
+    with pytest.raises(simulate.SimulationError, match="no voltage of net out_n"):
+        vce.swept_readings(fake_raw(settings_list, [NOMINAL, NOMINAL], drop="out_n"), settings_list, PROBED)
+
+
+def test_raw_with_too_few_points_fails():
+    settings_list = [setting("one"), setting("two", si=True)]
+    with pytest.raises(simulate.SimulationError, match="points"):
+        vce.swept_readings(fake_raw(settings_list, [NOMINAL, NOMINAL], short=True), settings_list, PROBED)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="no raw file"):
+        vce.read_raw(tmp_path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / vce.RAW_FILE).write_text("Title: nothing\nNo. Variables: x\n")
+    with pytest.raises(simulate.SimulationError, match="cannot read"):
+        vce.read_raw(tmp_path)
