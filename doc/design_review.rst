@@ -139,7 +139,7 @@ A corner probe showed that magnitude by tail current could not hold S21 and IIP3
 Review of the top level, the look-up table and the run-time plan
 ----------------------------------------------------------------
 
-The fourth review worked cases by hand where the four signed-off cells meet. Its rows on the bleed's place, the output coupling, the run-time allotments and the halved tail belong to the top level, which is not built yet, and their rules stand in the plan and in the open items of ``signoff/pending``. The two rows below were faults in the landed cells and are repaired.
+The fourth review worked cases by hand where the four signed-off cells meet. Rows 1, 2 and 4 are built with the output cell and the top level. Row 5, the halved tail, belongs to a planted fault of the specification that is not built yet, and its rule stands in the plan and in the open items of ``signoff/pending``. Rows 3 and 6 were faults in the landed cells and are repaired.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +150,26 @@ The fourth review worked cases by hand where the four signed-off cells meet. Its
      - Severity
      - Fix
      - Test or run
+   * - 1
+     - The bleed drains are ports of the bias cell below the VGAs, so each output runs there and back. A probe of the joined cells measured about 2.1 dB of S21 lost to the bias cell's output wiring, which takes S21 at sf_split under the specification's 0 dB while the sizing prints a pass.
+     - high
+     - The loads, the bleed devices, the common-mode sense resistors and the coupling capacitors sit in the output cell at the output join. The bias cell keeps the loop amplifier and the bleed's nominal mirror and drives the bleed gates through one decoupled line. ``vilma/sizing/modulator.py`` gives each output node an allotment of 50 fF and each filter output one of 8 fF, and prints the top-level S21 per corner before any layout.
+     - ``tests/test_sizing_modulator.py`` (the S21 pick of the weakest corner and a case just under 0.5 dB), the output cell's extraction, and the top-level ``s21_5g5`` row, which waits for the S-parameter bench.
+   * - 2
+     - A coupling capacitor sized as if the output node were resistive comes out near 0.7 pF and costs more than 1.2 dB, and a large one with its bottom plate on the node costs more than it saves.
+     - high
+     - ``vilma/sizing/output.py`` picks each coupling capacitor's side at the loss minimum of the output network at 5.5 GHz, worst over the corners. The node's admittance comes from ngspice, and the bottom plate's substrate capacitance, from Magic's extraction figures for Metal5, sits on the port side. The loop's phase margin is measured on the top level with the chosen capacitors in place.
+     - ``tests/test_sizing_output.py`` (the loss against a second network solution, and the pick moving with the plate capacitance) and the ``modulator_cm_phase_margin`` row.
    * - 3
      - Each translinear replica is one npn13G2 of Nx 1, and one replica pair serves both halves of a path, so the replicas add about 14 % sigma to the share's ratio and the predicted 90th percentile of the RMS phase error reaches about 3.4 degrees against the plan's 2.5.
      - high
      - Each replica line is four repeated npn13G2 of Nx 1, and ``vilma/sizing/matching.py`` predicts the modulator's 90th percentile from the VGA's devices, the replicas, the converter's mirrors and the filter's passives together, with each source's part, and gives the control cell an allotment for the share's sigma at state 2. The replicas now run at an eighth of the quad's current density, so their emitter rppd carries more of the quad's I times R term, which moves with the hbt corner while the rppd does not. The share's deviation from its tt curve over the corners therefore rises above its 0.02 budget, and that row stands open in ``signoff/pending`` with its best figure.
      - ``tests/test_sizing_matching.py`` (each source against a hand calculation, and the control cell's predicted share sigma against a 30-sample ngspice Monte Carlo of its schematic) and the ``control_share_sigma_mc`` row on the extracted cell over 30 mismatch samples.
+   * - 4
+     - The run-time caps of the plan add up to more than 60 minutes on two cores once the top level's extraction, benches and faults are counted.
+     - medium
+     - The plan holds an allotment for every part of CI, and each landing that adds a bench or a fault is timed on two cores with ``taskset -c 0,1`` against it. The top-level benches run each corner's states in one DC sweep, each setting starting from the previous solution.
+     - The two-core CI time in the README's development notes, with each sign-off group against its allotment.
    * - 6
      - The bias cell's lower-base follower is an npn13G2 with its collector on vcc and its emitter 1.6 V under vcc, above the 1.5 V that every HBT must stay under, and no bias or control row reads an HBT.
      - high
