@@ -80,7 +80,7 @@ update-netlists: netlists
 	cp build/netlist/vector_modulator.spice netlist/vector_modulator.spice
 
 # Draw the layouts
-layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds
+layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/vector_modulator.gds
 
 build/gds/polyphase.gds: $(VENV)/.done build/sizing/polyphase.json layout/polyphase.py layout/draw.py
 	$(PY) layout/polyphase.py --record build/sizing/polyphase.json --output $@
@@ -90,6 +90,11 @@ build/gds/gilbert_vga.gds: $(VENV)/.done build/sizing/gilbert_vga.json layout/gi
 
 build/gds/bias.gds build/gds/control.gds: build/gds/%.gds: $(VENV)/.done build/netlist/%.spice layout/%.json layout/rows.py layout/draw.py
 	$(PY) layout/rows.py --netlist build/netlist/$*.spice --cell $* --plan layout/$*.json --output $@
+
+# Place the five cells and join them in the top level
+CELL_LAYOUTS := build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/output.gds
+build/gds/vector_modulator.gds: $(VENV)/.done $(CELL_LAYOUTS) layout/vector_modulator.py layout/draw.py
+	$(PY) layout/vector_modulator.py --cells build/gds --output $@
 
 # Check every layout's Vmim cuts, and the VGA's substrate rings against its sizing record
 check-layouts: layouts
