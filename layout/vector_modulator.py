@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import CUT_SIZE, CUT_SPACE, LAYERS, Drawing, snap  # noqa: E402
+from draw import LAYERS, Drawing, snap  # noqa: E402
 
 TOP = "vector_modulator"
 CELLS = ("polyphase", "gilbert_vga", "bias", "control", "output")
@@ -160,10 +160,8 @@ class TopLevel:
             if cell is None:
                 raise LayoutError(f"{path} holds no cell {name}")
         for name in CELLS:
-            ports = cell_ports(self.layout, self.layout.cell(name))
-            if not ports:
+            if not cell_ports(self.layout, self.layout.cell(name)):
                 raise LayoutError(f"the {name} cell labels no port")
-            self.placed[name] = Placed(self.layout.cell(name), db.DTrans(), ports)
 
     def place(self, key: str, name: str, trans: db.DTrans):
         cell = self.layout.cell(name)
@@ -188,7 +186,7 @@ class TopLevel:
         return region.transformed(db.CplxTrans(dbu).inverted() * db.DCplxTrans(placed.trans) * db.CplxTrans(dbu))
 
     def spine(self, key: str, net: str) -> db.DBox:
-        """Return the Metal4 spine under a row cell's port label, in top-level um."""
+        """Return the bounds of the metal under a cell's port label, such as a row cell's Metal4 spine, in top-level um."""
         metal, x, y = self.port(key, net)
         point = db.Point(round(x / self.layout.dbu), round(y / self.layout.dbu))
         for polygon in self.flat(key, metal).merged().each():
@@ -450,10 +448,6 @@ class TopLevel:
         self.d.cut_fill("Via4", x - width / 2, spine.top - landing, x + width / 2, spine.top, margin=0.06)
         return x
 
-    def faller(self, key: str, net: str, width: float, top: float) -> float:
-        """Run Metal5 down from a level to a row cell's spine top and land on it; return its x."""
-        return self.riser(key, net, width, top)
-
     def draw_tails(self):
         """Run each tail from its bias spine up to its gutter track, across, and up the channel to its VGA."""
         pins = {"tail_i_p": ("vga_i", "tail_p"), "tail_i_n": ("vga_i", "tail_n"), "tail_q_p": ("vga_q", "tail_p"), "tail_q_n": ("vga_q", "tail_n")}
@@ -480,7 +474,7 @@ class TopLevel:
             y = self.tracks[net]
             width = 1.5 if net == "replica" else 0.5
             source = self.riser("bias", net, width, y + LINE_WIDTH / 2)
-            target = self.faller("control", net, width, y + LINE_WIDTH / 2)
+            target = self.riser("control", net, width, y + LINE_WIDTH / 2)
             self.track(net, source, target)
             for x in (source, target):
                 w = min(width, LINE_WIDTH)
@@ -512,20 +506,15 @@ class TopLevel:
             self.small_stack(x, level, order[low], order[high], LINE_WIDTH)
             self.box(metal, x - 0.5, level - 0.5, x + 0.5, top)
         # Lower-base level: up to the gutter, over to the filter on TopMetal2, down onto its strap
-        spine = self.spine("bias", "vb")
         x = self.riser("bias", "vb", 0.5, self.vb_level + 0.31)
         self.small_stack(x, self.vb_level, "Metal5", "TopMetal2")
-        _, strap_x, strap_y = self.port("filter", "vb")
-        strap = self.strap("filter", "vb")
+        _, _, strap_y = self.port("filter", "vb")
+        strap = self.spine("filter", "vb")
         middle = snap(strap.center().x)
         self.d.wire("TopMetal2", x, self.vb_level, middle, self.vb_level, VB_WIDTH)
         self.d.wire("TopMetal2", middle, self.vb_level, middle, strap_y, VB_WIDTH)
         self.small_stack(middle, strap_y, "Metal2", "TopMetal2")
         self.box("Via1", middle - 0.095, strap_y - 0.095, middle + 0.095, strap_y + 0.095)
-        del spine
-
-    def strap(self, key: str, net: str) -> db.DBox:
-        return self.spine(key, net)
 
     def base_tap(self, column: float, level: float):
         """Join a Metal3 column to a VGA riser at the VGA's right edge, across on Metal4."""
