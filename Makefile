@@ -85,7 +85,7 @@ update-netlists: netlists
 	cp build/netlist/vector_modulator.spice netlist/vector_modulator.spice
 
 # Draw the layouts
-layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/output.gds
+layouts: build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/output.gds build/gds/vector_modulator.gds
 
 build/gds/polyphase.gds: $(VENV)/.done build/sizing/polyphase.json layout/polyphase.py layout/draw.py
 	$(PY) layout/polyphase.py --record build/sizing/polyphase.json --output $@
@@ -99,6 +99,11 @@ build/gds/output.gds: $(VENV)/.done build/sizing/output.json layout/output.py la
 build/gds/bias.gds build/gds/control.gds: build/gds/%.gds: $(VENV)/.done build/netlist/%.spice layout/%.json layout/rows.py layout/draw.py
 	$(PY) layout/rows.py --netlist build/netlist/$*.spice --cell $* --plan layout/$*.json --output $@
 
+# Place the five cells and join them in the top level
+CELL_LAYOUTS := build/gds/polyphase.gds build/gds/gilbert_vga.gds build/gds/bias.gds build/gds/control.gds build/gds/output.gds
+build/gds/vector_modulator.gds: $(VENV)/.done $(CELL_LAYOUTS) layout/vector_modulator.py layout/draw.py
+	$(PY) layout/vector_modulator.py --cells build/gds --output $@
+
 # Check every layout's Vmim cuts, and the VGA's substrate rings against its sizing record
 check-layouts: layouts
 	$(PY) layout/check.py --gds build/gds/polyphase.gds
@@ -106,6 +111,7 @@ check-layouts: layouts
 	$(PY) layout/check.py --gds build/gds/bias.gds
 	$(PY) layout/check.py --gds build/gds/control.gds
 	$(PY) layout/check.py --gds build/gds/output.gds
+	$(PY) layout/check.py --gds build/gds/vector_modulator.gds --shields i_p,i_n,q_p,q_n
 
 # Run the tests
 test: $(VENV)/.done $(HDL21_VENV)/.done
