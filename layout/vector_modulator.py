@@ -349,9 +349,9 @@ class TopLevel:
         if min(hook_i, hook_q) < 0:
             raise LayoutError("the filter's outputs do not straddle the VGAs' inputs as the floorplan expects")
         shield = ROUTE_PITCH / 2 + SHIELD_WIDTH["Metal5"] / 2 + SHIELD_GAP["Metal5"] + TV1_PAD / 2 + 0.1
-        # Bridge i_n over both Q outputs, and q_p over q_n's last run
+        # Bridge i_n over both Q outputs, and q_p over q_n
         over_q = snap(s["q_p"] + shield)
-        above_qn, below_qn = snap(t["q_n"] + shield), snap(t["q_n"] - shield)
+        below_qn = snap(t["q_n"] - shield)
         self.iq_routes = [
             Route("i_p", [(start, s["i_p"]), (c["i_p"], s["i_p"]), (c["i_p"], t["i_p"]), (end, t["i_p"])], ["Metal5"] * 3),
             Route("i_n", [(start, s["i_n"]), (c["i_n"], s["i_n"]), (c["i_n"], over_q), (c["i_n"], t["i_n"] + hook_i),
@@ -359,8 +359,9 @@ class TopLevel:
                   ["Metal5", "TopMetal1", "Metal5", "Metal5", "Metal5", "Metal5"]),
             Route("q_n", [(start, s["q_n"]), (c["q_n"], s["q_n"]), (c["q_n"], t["q_n"] - hook_q),
                           (c["q_n_back"], t["q_n"] - hook_q), (c["q_n_back"], t["q_n"]), (end, t["q_n"])], ["Metal5"] * 5),
-            Route("q_p", [(start, s["q_p"]), (c["q_p"], s["q_p"]), (c["q_p"], above_qn), (c["q_p"], below_qn),
-                          (c["q_p"], t["q_p"]), (end, t["q_p"])], ["Metal5", "Metal5", "TopMetal1", "Metal5", "Metal5"]),
+            # Rise to TopMetal1 at q_p's corner, since a short Metal5 stub there leaves its landing unshielded
+            Route("q_p", [(start, s["q_p"]), (c["q_p"], s["q_p"]), (c["q_p"], below_qn),
+                          (c["q_p"], t["q_p"]), (end, t["q_p"])], ["Metal5", "TopMetal1", "Metal5", "Metal5"]),
         ]
         boxes = {"Metal5": {}, "TopMetal1": {}}
         for route in self.iq_routes:
