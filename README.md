@@ -1,6 +1,6 @@
 # Vilma
 
-Vilma is a tool that sizes, draws and signs off an active vector modulator on IHP SG13G2 from a phase-shifter specification. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the two-stage polyphase filter, the Gilbert-cell VGA and the bias and control cells from the specification through sizing, netlist and layout to sign-off on RC-extracted layouts. The top level and the views stand as open items in `signoff/pending`.
+Vilma is a tool that sizes, draws and signs off an active vector modulator on IHP SG13G2 from a phase-shifter specification. The modulator is an RC-CR polyphase filter feeding two npn13G2 Gilbert-cell VGAs with CMOS bias and quadrant switching, giving 16 states at 22.5 degrees around 5.5 GHz. This release carries the two-stage polyphase filter, the Gilbert-cell VGA, the bias, control and output cells and the joined top level from the specification through sizing, netlist and layout to sign-off on RC-extracted layouts. The top level's benches, the fitted table and the views stand as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -82,7 +82,7 @@ The hand model of the sizing against the extracted benches leaves S21 about 0.7 
 
 `layout/gilbert_vga.py` draws the record's devices with SG13_dev PCells. Three closed p+ substrate rings on gnd hold the lower pair, the quad with its dump devices, and the cascodes. The steering instances sit in two rows in a mirrored common-centroid order, and the cascodes alternate p and n in a mirrored order. The inputs run on thin Metal5 lines and the outputs on Metal5 tracks spaced from each other, and the four decoupling MIMs fill the right-hand side. The cell measures 130.4 um by 72.8 um.
 
-`layout/check.py` confirms that every substrate ring of the record is drawn, closed and contacted, with the record's count of transistors inside, and that no transistor sits outside a ring. On every layout it also confirms that each Vmim cut lies inside a MIM capacitor and wholly on its TopMetal1 plate, and that each MIM has cuts. The kit's DRC deck checks no Vmim landing, and LVS passes while a cut still touches a feed strip, so this check is the one that finds a deleted top plate. It reads transistors and capacitors by their layers, so a flattened layout reads the same. A later top-level check of the I and Q shields joins it there.
+`layout/check.py` confirms that every substrate ring of the record is drawn, closed and contacted, with the record's count of transistors inside, and that no transistor sits outside a ring. On every layout it also confirms that each Vmim cut lies inside a MIM capacitor and wholly on its TopMetal1 plate, and that each MIM has cuts. The kit's DRC deck checks no Vmim landing, and LVS passes while a cut still touches a feed strip, so this check is the one that finds a deleted top plate. It reads transistors and capacitors by their layers, so a flattened layout reads the same. On the top level, `--shields i_p,i_n,q_p,q_n` confirms that each filter output runs between gnd shields on its own layer, no more than 3 um from its edge, along its whole length outside the cells' bounding boxes.
 
 ### Results
 
@@ -232,6 +232,67 @@ The cell holds what the output nodes carry at the output join: the two loads, th
 
 Magic's extraction with `parasitics = "rc"` gives 56.1 fF of wiring on each output node, of which 32.5 fF to vcc, mostly the bleed's finger strips, and 14.5 fF to gnd. At 0.57 dB of S21 per 100 fF that costs about 0.32 dB. The cell passes drc, lvs and pex in the sign-off.
 
+## Top level
+
+`vector_modulator` joins the filter, the two VGAs, the bias, control and output cells by the plan's net table. The bias cell's tail_ground joins gnd and its bleed_supply joins vcc inside the top level.
+
+| port | direction | description |
+|---|---|---|
+| rfin_p, rfin_n | input | RF input, 100 ohm differential, AC-coupled in the filter |
+| rfout_p, rfout_n | output | RF output into 100 ohm differential, AC-coupled in the output cell |
+| wi, wq | input | magnitude controls, 0 to 1.0 V |
+| si, sq | input | quadrant bits, 3.3 V CMOS, high for quad_p |
+| vcc, gnd | supply | 3.3 V nominal |
+
+### Sizing and predicted table
+
+`vilma/sizing/modulator.py` gives each output node an allotment of 50 fF and each filter output one of 8 fF for the top level's wiring, and prints the top-level S21 at r = 0.9 per corner before any layout. The VGA's input admittance, the output node's loads, sense resistors and collectors and the bleed's admittance come from ngspice. The filter's loss, the VGA's gain, the coupling network and the allotments are hand models. `vilma/sizing/output.py` picks the coupling capacitors' side at the loss minimum of the output network at 5.5 GHz, worst over the corners, with the bottom plate's substrate capacitance from Magic's Metal5 figures on the port side. It picks 70 um, which loses 0.42 dB at fs_split. Without the plate capacitance the pick would be the kit's largest MIM.
+
+The table below is what `make sizing` printed on 2026-12-23.
+
+| corner | VGA input | filter loss | VGA gain | coupling loss | S21 |
+|---|---|---|---|---|---|
+| tt | 7035 ohm, 64.1 fF | 4.57 dB | 7.00 dB | 0.405 dB | 2.03 dB |
+| slow_cold | 6900 ohm, 67.6 fF | 4.67 dB | 7.00 dB | 0.396 dB | 1.93 dB |
+| fast_hot | 8884 ohm, 59.2 fF | 4.38 dB | 7.14 dB | 0.414 dB | 2.35 dB |
+| sf_split | 3390 ohm, 74.0 fF | 4.93 dB | 6.14 dB | 0.390 dB | 0.82 dB |
+| fs_split | 16667 ohm, 54.5 fF | 4.23 dB | 8.28 dB | 0.421 dB | 3.63 dB |
+
+At sf_split each further 10 fF costs 0.055 dB on an output node and 0.29 dB on a filter output. The hand model read S21 about 0.7 dB high at sf_split against the extracted VGA benches, of which about 0.3 dB was the benches' 5 pF coupling that this sizing now counts, so the extracted top level may land near 0.4 dB there, under the plan's 0.5 dB budget and over the specification's 0 dB. The S-parameter bench will tell.
+
+The same run writes the predicted table of the plan's "Look-up table" section into `build/sizing/vector_modulator.json`. Each weight's magnitude is a signal share, which the VGA record maps to a DC share and the control cell's tt share curve maps to a control voltage. A zero weight takes 0 V, the converter's lowest setting, whose small share stays in the prediction. The predicted phase and gain combine each path's complex gain at tt and 5.5 GHz, referred to the I path.
+
+| state | phase | si | sq | wi | wq | predicted phase | predicted gain |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0.949 V | 0 V | 0.91 | 2.03 dB |
+| 1 | 22.5 | 0 | 0 | 0.902 V | 0.265 V | 22.67 | 1.97 dB |
+| 2 | 45 | 0 | 0 | 0.699 V | 0.699 V | 45.58 | 1.94 dB |
+| 3 | 67.5 | 0 | 0 | 0.265 V | 0.902 V | 68.50 | 1.97 dB |
+| 4 | 90 | 1 | 0 | 0 V | 0.949 V | 92.07 | 2.03 dB |
+| 5 | 112.5 | 1 | 0 | 0.265 V | 0.902 V | 113.49 | 2.09 dB |
+| 6 | 135 | 1 | 0 | 0.699 V | 0.699 V | 135.58 | 2.12 dB |
+| 7 | 157.5 | 1 | 0 | 0.902 V | 0.265 V | 157.67 | 2.09 dB |
+| 8 | 180 | 1 | 1 | 0.949 V | 0 V | 180.91 | 2.03 dB |
+| 9 | 202.5 | 1 | 1 | 0.902 V | 0.265 V | 202.67 | 1.97 dB |
+| 10 | 225 | 1 | 1 | 0.699 V | 0.699 V | 225.58 | 1.94 dB |
+| 11 | 247.5 | 1 | 1 | 0.265 V | 0.902 V | 248.50 | 1.97 dB |
+| 12 | 270 | 0 | 1 | 0 V | 0.949 V | 272.07 | 2.03 dB |
+| 13 | 292.5 | 0 | 1 | 0.265 V | 0.902 V | 293.49 | 2.09 dB |
+| 14 | 315 | 0 | 1 | 0.699 V | 0.699 V | 315.58 | 2.12 dB |
+| 15 | 337.5 | 0 | 1 | 0.902 V | 0.265 V | 337.67 | 2.09 dB |
+
+The one-path states read about 2 degrees off their target, of which about 1.2 degrees is the filter's quadrature error and the rest the share that 0 V leaves on the off path.
+
+### Layout
+
+`generators/vector_modulator.py` writes `netlist/vector_modulator.spice` from the cells' netlists, and `layout/vector_modulator.py` places the five cells' layouts and routes the nets between them in the top cell. It reads every pin from the cells' own labels, so a cell that moves a pin along its edge still joins. The filter sits at the input edge. The two VGAs sit to its right with their inputs facing it, the I VGA above and the Q VGA below, and the output cell sits right of the VGAs at the output edge. The bias cell and the mirrored control cell sit below.
+
+The four filter outputs run on 0.4 um Metal5 with a gnd shield line on each side 1.8 um from the route. i_n crosses both Q outputs and q_p crosses q_n on TopMetal1 bridges with their own TopMetal1 shields. The shorter route of each pair carries a hook, so all four routes are 107.4 um long. The outputs run on TopMetal1, 3 um on each VGA's branch and 6 um on the trunk into the output cell. The tails run on 3 um lines. gnd and vcc run on 14 um TopMetal2 rails over the bottom row and drop onto the bias and control cells' supply spines, and a 12 um TopMetal2 column feeds the output cell's vcc. The block measures 790.1 um by 852.2 um, 0.67 mm2, against the stretch goal of 0.25 mm2, which the bias and control cells alone exceed.
+
+### Results
+
+TOPLEVEL_RESULTS
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that sign-off applies to a copy of the project.
@@ -243,10 +304,11 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 | quad_collector_open | one quad instance's collector strap left out of the VGA | lvs |
 | guard_ring_deleted | the VGA's cascode ring left out | `layout/check.py`, which prints "ring cascode: not found" |
 | startup_kick_removed | the bias cell's start-up kick left out of its sizing and netlist | the bias_startup row |
+| iq_shield_deleted | the top level's shield line above i_p's last run to its VGA left out | `layout/check.py --shields`, which prints "i_p not shielded" |
 
 ## Development notes
 
-`.ci/run` installs the system packages, checks the machine's tools, runs `make test`, then `make` and `make check-layouts`, then `signoff run` whole, and prints the open items. It passes with an empty HOME.
+`.ci/run` installs the system packages, checks the machine's tools, runs `make`, then `make test`, whose top-level layout tests read the built cell layouts, then `make check-layouts` and `signoff run` whole, and prints the open items. It passes with an empty HOME.
 
 A clean clone of commit b39b43c ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 983 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 457 tests with one listed miss, and ended SIGNOFF OPEN with the figures above. The table compares its sign-off groups on two cores with the clean-clone run of e35ab38, which used the default solver, and with the plan's allotments.
 
