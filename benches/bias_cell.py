@@ -246,6 +246,8 @@ def off_state_deck(settings: Settings, record: dict, output: Path) -> str:
         *includes(settings, output),
         "",
         *surroundings(settings, record, CLOSED_NETS, OUTPUT_CLOSED_NETS, ramped=False),
+        "* Integrate by Gear, since the trapezoid rule stalls on a timestep of 1e-19 s at sf_split as the core starts",
+        ".options method=gear",
         "* Hold the core off at the start of the transient",
         f".ic {held}",
         ".control",

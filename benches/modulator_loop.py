@@ -163,25 +163,14 @@ def control(pairs: list[tuple[str, str]]) -> list[str]:
         "* Loop gain, positive for negative feedback",
         f"ac dec {bias_loop.POINTS_PER_DECADE} {bias_loop.START_HZ:g} {bias_loop.STOP_HZ:g}",
         f"let loop_gain = -({sensed}) / ({driven})",
-        "let loop_points = length(frequency)",
-        "print loop_points",
     ]
-    for index in range(bias_loop.sweep_count()):
-        lines += [
-            f"let loop_frequency_{index} = real(frequency[{index}])",
-            f"let loop_real_{index} = real(loop_gain[{index}])",
-            f"let loop_imaginary_{index} = imag(loop_gain[{index}])",
-            f"print loop_frequency_{index}",
-            f"print loop_real_{index}",
-            f"print loop_imaginary_{index}",
-        ]
-    return lines
+    return lines + bias_loop.sweep_lines("loop", "loop_gain")
 
 
 def figures(printed: dict, vdd: float) -> tuple[dict, list[str]]:
     """Return the figures and the progress notes."""
     output_p, output_n = reading(printed, "output_p"), reading(printed, "output_n")
-    frequencies, gains = bias_loop.loop_curve(printed)
+    frequencies, gains = bias_loop.ratio_curve(printed, "loop")
     margin, unity, gain = bias_loop.phase_margin(frequencies, gains)
     notes = [
         f"outputs {output_p:.4f} V and {output_n:.4f} V in the operating point of the broken loop",

@@ -183,7 +183,7 @@ The control cell's predicted share sigma at state 2 (DC share 0.696, control 0.6
 
 ### Results
 
-The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the plan's load and the control cell's reference diodes. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken at the sense ports for its phase margin. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of commit b39b43c on 2026-12-23 described below.
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the output cell's schematic with its loads, bleed devices, sense resistors and 50 ohm ports behind the coupling, and the control cell's reference diodes. The bleed devices' terminal voltages are read from that schematic. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken between the output cell's and the bias cell's common_mode ports for its phase margin, by a voltage and a current injection, each in its own AC run, so that the port's own load stays in the loop. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` described under development notes.
 
 | row | limit | worst | corner |
 |---|---|---|---|
