@@ -20,6 +20,8 @@ INSTANCE = "xdut"
 
 # Predicted table of the top-level sizing
 RECORD = "build/sizing/vector_modulator.json"
+# Bias sizing record, whose supply per corner is the whole modulator's on the schematics
+SIZING = "build/sizing/bias.json"
 STATE_COUNT = 16
 STEP_DEG = 22.5
 
@@ -254,6 +256,23 @@ def figures(printed: dict, states: list[State], vdd: float) -> tuple[dict, list[
     return {"idd_ma": largest * 1e3}, notes
 
 
+def sizing_supply_ma(path: Path, corner: str) -> float:
+    """Return the supply that the bias sizing gives the whole modulator at a corner."""
+    record = read_json(path, "bias sizing record")
+    entries = [entry for entry in record.get("corners", []) if isinstance(entry, dict) and entry.get("corner") == corner]
+    if len(entries) != 1:
+        raise BenchError(f"the bias sizing record {path} gives no supply at {corner}")
+    value = entries[0].get("supply_ma")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the bias sizing record {path} gives a supply at {corner} that is no positive number: {value!r}")
+    return float(value)
+
+
+def sizing_difference_pct(idd_ma: float, sizing_ma: float) -> float:
+    """Return the measured supply's distance from the sizing's, in percent of the sizing's."""
+    return 100 * abs(idd_ma - sizing_ma) / sizing_ma
+
+
 def run(settings: Settings, settings_list: list[State], title: str, control_lines: list[str], label: str) -> dict:
     """Run the sweep over every setting in one deck and return what it printed, timing the run.
 
@@ -278,12 +297,14 @@ def main(argv: list[str] | None = None) -> int:
         ),
     )
     parser.add_argument("--states", default=RECORD, help="the state table with the control voltages and quadrant bits")
+    parser.add_argument("--sizing", default=SIZING, help="the bias sizing record, whose supply the measured one is compared with")
     arguments = parser.parse_args(argv)
 
     # Read the inputs before simulating
     try:
         settings = read_settings(corner_required=False)
         states = load_states(Path(arguments.states))
+        sizing = sizing_supply_ma(Path(arguments.sizing), settings.corner) if settings.corner else None
     except BenchError as error:
         print(f"supply: {one_line(error)}", file=sys.stderr)
         return 2
@@ -296,6 +317,12 @@ def main(argv: list[str] | None = None) -> int:
     except simulate.SimulationError as error:
         print(f"supply: {one_line(error)}", file=sys.stderr)
         return 1
+    # Compare with the sizing's supply, which a wrong operating point of the joined cells misses
+    if sizing is not None:
+        result["sizing_difference_pct"] = sizing_difference_pct(result["idd_ma"], sizing)
+        notes.append(f"the bias sizing gives {sizing:.4f} mA at {settings.corner}")
+    else:
+        notes.append("no corner is set, so no comparison with the sizing")
     for note in notes:
         print(f"supply: {note}")
     for name, value in result.items():

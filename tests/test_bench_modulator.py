@@ -509,3 +509,34 @@ def test_garbled_raw_file_fails(tmp_path):
     (tmp_path / vce.RAW_FILE).write_text("Title: nothing\nNo. Variables: x\n")
     with pytest.raises(simulate.SimulationError, match="cannot read"):
         vce.read_raw(tmp_path)
+
+
+def write_sizing(folder, corners):
+    path = folder / "bias.json"
+    path.write_text(json.dumps({"corners": corners}))
+    return path
+
+
+def test_sizing_supply_of_the_corner(tmp_path):
+    path = write_sizing(tmp_path, [{"corner": "tt", "supply_ma": 13.97}, {"corner": "sf_split", "supply_ma": 15.49}])
+    assert supply.sizing_supply_ma(path, "sf_split") == 15.49
+    assert supply.sizing_supply_ma(path, "tt") == 13.97
+
+
+def test_sizing_difference_in_both_senses():
+    # Check a supply just past 3 % of the sizing's on either side
+    assert supply.sizing_difference_pct(14.0 * 1.0301, 14.0) > 3
+    assert supply.sizing_difference_pct(14.0 * 0.9699, 14.0) > 3
+    assert supply.sizing_difference_pct(14.0 * 1.0299, 14.0) < 3
+    assert abs(supply.sizing_difference_pct(5.59, 13.97) - 59.99) < 0.01
+
+
+@pytest.mark.parametrize("corners", [[], [{"corner": "tt"}], [{"corner": "tt", "supply_ma": "13"}], [{"corner": "tt", "supply_ma": -1.0}]])
+def test_garbled_sizing_supply_is_refused(tmp_path, corners):
+    with pytest.raises(supply.BenchError):
+        supply.sizing_supply_ma(write_sizing(tmp_path, corners), "tt")
+
+
+def test_missing_sizing_record_is_refused(tmp_path):
+    with pytest.raises(supply.BenchError):
+        supply.sizing_supply_ma(tmp_path / "absent.json", "tt")
