@@ -22,6 +22,8 @@ INSTANCE = "xdut"
 RECORD = "build/sizing/vector_modulator.json"
 # Bias sizing record, whose supply per corner is the whole modulator's on the schematics
 SIZING = "build/sizing/bias.json"
+# Distance from the sizing's supply past which the block is not at its operating point
+OPERATING_LIMIT_PCT = 25.0
 STATE_COUNT = 16
 STEP_DEG = 22.5
 
@@ -321,6 +323,10 @@ def main(argv: list[str] | None = None) -> int:
     if sizing is not None:
         result["sizing_difference_pct"] = sizing_difference_pct(result["idd_ma"], sizing)
         notes.append(f"the bias sizing gives {sizing:.4f} mA at {settings.corner}")
+        if result["sizing_difference_pct"] > OPERATING_LIMIT_PCT:
+            print(f"supply: the supply {result['idd_ma']:.4g} mA lies {result['sizing_difference_pct']:.1f} % from the sizing's {sizing:.4g} mA, "
+                  f"over {OPERATING_LIMIT_PCT:g} %, so the block is not at its operating point and no figure is read", file=sys.stderr)
+            return 1
     else:
         notes.append("no corner is set, so no comparison with the sizing")
     for note in notes:

@@ -116,6 +116,10 @@ def least(entries: list[tuple]) -> tuple:
     return min(entries, key=lambda entry: entry[0])
 
 
+# Output common-mode error past which the block is not at its operating point
+OPERATING_LIMIT_MV = 200.0
+
+
 def common_mode_error(output_p: float, output_n: float, vdd: float) -> float:
     """Return the output common mode's distance from its target under vcc in millivolts."""
     return 1000 * abs((output_p + output_n) / 2 - (vdd - COMMON_MODE_UNDER_VCC_V))
@@ -159,6 +163,11 @@ def figures(printed: dict, settings_list: list[State], probed: list, vdd: float)
     result["tail_headroom_v"] = headroom
     notes.append(f"lowest lower-pair emitter {headroom:.4f} V on {device.name} ({device.emitter}) at {setting.words}")
     error, level, setting = greatest(errors)
+    # Refuse the figures of a block whose outputs sit far from their loop's target, which is no working state
+    if error > OPERATING_LIMIT_MV:
+        raise simulate.SimulationError(
+            f"the output common mode sits {error:.0f} mV from its target at {setting.words}, over {OPERATING_LIMIT_MV:g} mV, "
+            "so the block is not at its operating point and no figure is read")
     result["cm_error_mv"] = error
     notes.append(f"output common mode {level:.4f} V against {vdd - COMMON_MODE_UNDER_VCC_V:.4f} V at {setting.words}")
     for name, value in result.items():

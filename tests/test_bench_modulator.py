@@ -540,3 +540,10 @@ def test_garbled_sizing_supply_is_refused(tmp_path, corners):
 def test_missing_sizing_record_is_refused(tmp_path):
     with pytest.raises(supply.BenchError):
         supply.sizing_supply_ma(tmp_path / "absent.json", "tt")
+
+
+def test_far_common_mode_is_no_operating_point():
+    # Check the refusal just past its limit and just inside it
+    assert vce.OPERATING_LIMIT_MV == 200.0
+    assert vce.common_mode_error(2.7 - 0.2001, 2.7 - 0.2001, 3.3) > vce.OPERATING_LIMIT_MV
+    assert vce.common_mode_error(2.7 + 0.1999, 2.7 + 0.1999, 3.3) < vce.OPERATING_LIMIT_MV

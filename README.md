@@ -187,15 +187,15 @@ The rows below are the plan's budgets and the issue's limits for the two cells, 
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| bias_reference | at most 5 % | 4.18 % | fs_split |
-| bias_startup | at least 0.95 | 0.9996 | sf_split |
+| bias_reference | at most 5 % | 4.19 % | fs_split |
+| bias_startup | at least 0.95 | 1.000 | tt |
 | bias_hv_voltage | at most 3.63 V | 3.629 V | fast_hot |
-| bias_lv_voltage | at most 1.32 V | 0.789 V | slow_cold |
+| bias_lv_voltage | at most 1.32 V | 0.763 V, a bleed device of the output cell | slow_cold |
 | bias_vce | at most 1.45 V | 0.801 V | slow_cold |
-| bias_cm_phase_margin | at least 45 degrees | 61.9 degrees | fs_split |
-| bias_cm_phase_margin_mc | at least 45 degrees in each of 30 mismatch samples | 65.1 degrees | tt, sample 17 |
-| bias_cm_error | at most 30 mV | 11.0 mV | sf_split |
-| bias_cm_error_mc | at most 30 mV in each of 30 mismatch samples | 19.3 mV | tt, sample 18 |
+| bias_cm_phase_margin | at least 45 degrees | 54.6 degrees | fs_split |
+| bias_cm_phase_margin_mc | at least 45 degrees in each of 30 mismatch samples | 57.9 degrees | tt, sample 24 |
+| bias_cm_error | at most 30 mV | 8.65 mV | sf_split |
+| bias_cm_error_mc | at most 30 mV in each of 30 mismatch samples | 13.1 mV | tt, sample 6 |
 | control_share_low | at most 0.01 | 0.0078 | slow_cold |
 | control_share_high | at least 0.97 | 0.978 | fast_hot |
 | control_share_deviation | at most 0.02 | 0.023, not met | fs_split |
@@ -291,7 +291,21 @@ The four filter outputs run on 0.4 um Metal5 with a gnd shield line on each side
 
 ### Results
 
-TOPLEVEL_RESULTS
+The clean-clone `.ci/run` of commit 5ac92e8 on 2026-12-23 passes drc, lvs and pex of `output` and of `vector_modulator` as one flattened block. LVS matches 355 devices and 10 ports, and Magic's extraction with `parasitics = "rc"` gives 13,890 fF and 6,141 resistors of wiring. `layout/check.py --shields` passes on all four filter outputs.
+
+`benches/supply.py`, `benches/vce.py` and `benches/modulator_loop.py` drive the extracted block through the 16 states of the predicted table, the vce bench also at zero and full share of both paths in both signs. Each runs its settings in one DC sweep, each setting starting from the one before. The extracted block does not reach its intended operating point. At tt it draws 5.6 mA against the 13.97 mA of the bias sizing and the 13.93 mA of the joined schematics, its lower-pair emitters sit at 2.27 V, so the tails are nearly off, vb sits at 3.09 V, and the bias cell's ground nodes sit 35 to 253 mV over the gnd port. LVS matches, so the joins are right, and the cause is not found yet. The benches therefore read no figure of it, as the table below shows.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| supply_current | at most 16 mA at 3.3 V | no figure, the bench refuses the wrong operating point | all |
+| hbt_vce | at most 1.5 V | no figure, as above, and no operating point at fast_hot in some runs | all |
+| modulator_supply_sizing | at most 3 % from the sizing at tt | no figure, 59.9 % before the refusal | tt |
+| modulator_cm_error | at most 30 mV | no figure, 311 to 378 mV before the refusal | all |
+| modulator_cm_phase_margin | at least 45 degrees | 71.8 degrees | fs_split |
+
+The supply bench refuses a supply more than 25 % from the sizing's, and the vce bench refuses outputs more than 200 mV from their target, so that no figure of the wrong operating point passes a row. Before those refusals the clean-clone run of 5ac92e8 read 5.93 mA at worst for supply_current and 59.9 % for modulator_supply_sizing.
+
+On the joined schematics the same benches met every row at tt, slow_cold and sf_split, with 13.93 mA at tt, the largest VCE 1.14 V and the output common mode within 3.3 mV of its target, and found no operating point at fast_hot and fs_split. Each of these rows stands open in `signoff/pending` with its reason, and the Monte Carlo row of the vce bench stands as a listed miss because one sample ran over 7 minutes.
 
 ## Planted faults
 
