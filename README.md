@@ -183,7 +183,7 @@ The control cell's predicted share sigma at state 2 (DC share 0.696, control 0.6
 
 ### Results
 
-The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the output cell's schematic with its loads, bleed devices, sense resistors and 50 ohm ports behind the coupling, and the control cell's reference diodes. The bleed devices' terminal voltages are read from that schematic. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken between the output cell's and the bias cell's common_mode ports for its phase margin, by a voltage and a current injection, each in its own AC run, so that the port's own load stays in the loop. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` described under development notes.
+The rows below are the plan's budgets and the issue's limits for the two cells, on the cells extracted by Magic with `parasitics = "rc"`. `benches/bias_cell.py` and `benches/bias_loop.py` measure the bias cell between ideal stand-ins of the VGAs' tails and output currents, the output cell's schematic with its loads, bleed devices, sense resistors and 50 ohm ports behind the coupling, and the control cell's reference diodes. The bleed devices' terminal voltages are read from that schematic. The reference is swept from -40 to 85 degrees against its nominal at the corner's rppd sheet. The start-up is the worse of two transients: the supply ramped from 0 V in 10 us, and the core held off at full supply, since the ramp alone starts the core in ngspice even without the start-up. The loop is broken between the output cell's and the bias cell's common_mode ports for its phase margin, by a voltage and a current injection, each in its own AC run, so that the port's own load stays in the loop. `benches/control_cell.py` drives a stand-in of the VGAs' quad and dump devices from the extracted control cell, with ideal bias lines, and runs the same netlist at tt for the share's reference curve. Every bench reads every MOS of the extracted netlist for its largest terminal voltage, and every npn13G2 for its VCE. The control bench also sets the control voltage that gives state 2's DC share on the sizing's tt curve, with stand-ins that carry no mismatch, so that the sigma over mismatch samples is the control cell's own. The figures are the worst over the five corners, or over the 30 fixed-seed mismatch samples at tt, from the sign-off in the clean-clone `.ci/run` of 5ac92e8 described under development notes.
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -230,7 +230,7 @@ The cell holds what the output nodes carry at the output join: the two loads, th
 
 `vilma/sizing/output.py` lists the devices from the VGA's record into `build/sizing/output.json`, `generators/output.py` writes `netlist/output.spice`, and `layout/output.py` draws the cell from the record. The p side lies above the centre line and the n side is its mirror image. The two bleeds sit back to back in one NWell over a shared vcc source bar, and each drain runs on Metal1 only to a bar with one via stack to TopMetal1, because Metal2 over the drains added 35 fF per output in a trial extraction. The outputs enter at the left on 6 um TopMetal1 leads, the ports leave at the right on Metal5, the bleed gate and common-mode lines arrive at the bottom edge, and a 12 um Metal4 vcc rail runs along the top and bottom. A closed p+ substrate ring on gnd surrounds the cell, which measures 111.6 um by 181.2 um.
 
-Magic's extraction with `parasitics = "rc"` gives 56.1 fF of wiring on each output node, of which 32.5 fF to vcc, mostly the bleed's finger strips, and 14.5 fF to gnd. At 0.57 dB of S21 per 100 fF that costs about 0.32 dB. The cell passes drc, lvs and pex in the sign-off.
+Magic's extraction with `parasitics = "rc"` gives 56.1 fF of wiring on each output node, of which 32.5 fF to vcc, mostly the bleed's finger strips, and 14.5 fF to gnd. At 0.57 dB of S21 per 100 fF that costs about 0.32 dB. The cell passes drc, lvs and pex in the clean-clone sign-off of 5ac92e8.
 
 ## Top level
 
@@ -324,13 +324,14 @@ Each fault is a patch under `tests/faults/` that sign-off applies to a copy of t
 
 `.ci/run` installs the system packages, checks the machine's tools, runs `make`, then `make test`, whose top-level layout tests read the built cell layouts, then `make check-layouts` and `signoff run` whole, and prints the open items. It passes with an empty HOME.
 
-A clean clone of commit b39b43c ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 983 s on 2026-12-23, against a limit of 60 minutes. That run installed both virtual environments, passed 457 tests with one listed miss, and ended SIGNOFF OPEN with the figures above. The table compares its sign-off groups on two cores with the clean-clone run of e35ab38, which used the default solver, and with the plan's allotments.
+A clean clone of commit 5ac92e8 ran `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME in 2646 s on 2026-12-23, against a limit of 60 minutes. It built both virtual environments, passed 654 tests with one listed miss, and passed lock, rebuilt, drc, lvs, pex and every fault. Its spec group ended with the top level's vce-based rows unmeasured and not yet in `signoff/pending`, so it closed SIGNOFF FAIL. The next two commits add those rows to the list and make the supply and vce benches refuse the wrong operating point. No clean-clone run of the final commit was made before this release was written, so its verdict is not recorded here.
 
-| group | e35ab38, default solver | b39b43c, KLU | allotment |
+| group | b39b43c, two cores | 5ac92e8, two cores | allotment |
 |---|---|---|---|
-| tests | 169 s | 203 s | 450 s with the installs and `make` |
-| drc, lvs and pex of the four cells | | 101 s | 300 s with the top level |
-| spec, the cells' own rows | 838 s | 408 s | 500 s |
-| faults of the cells | 450 s | 236 s | 300 s |
+| drc, lvs and pex | 101 s | 368 s | 300 s |
+| spec | 408 s | 1641 s | 500 s for the cells, 825 s for the top level's benches |
+| faults | 236 s | 417 s | 300 s for the cells, 360 s for the spec faults and the shield fault |
+
+The spec group runs over its allotment because the vce bench takes minutes per corner on the extracted top level, where a cold operating point of the joined cells converges only after long gmin and source stepping or not at all.
 
 The findings of the four design reviews and of the layout mutant draw are in `doc/design_review.rst`.
