@@ -242,7 +242,9 @@ Magic's extraction with `parasitics = "rc"` gives 56.1 fF of wiring on each outp
 | rfout_p, rfout_n | output | RF output into 100 ohm differential, AC-coupled in the output cell |
 | wi, wq | input | magnitude controls, 0 to 1.0 V |
 | si, sq | input | quadrant bits, 3.3 V CMOS, high for quad_p |
-| vcc, gnd | supply | 3.3 V nominal |
+| vcc, gnd | supply | 3.3 V nominal, ramped up from 0 V in 10 us or longer |
+
+Ramp vcc from 0 V in 10 us or longer, because a faster ramp can take the VGA's quad devices over the 1.5 V VCE limit before the bias starts.
 
 ### Sizing and predicted table
 
@@ -258,7 +260,7 @@ The table below is what `make sizing` printed on 2026-12-23.
 | sf_split | 3390 ohm, 74.0 fF | 4.93 dB | 6.14 dB | 0.390 dB | 0.82 dB |
 | fs_split | 16667 ohm, 54.5 fF | 4.23 dB | 8.28 dB | 0.421 dB | 3.63 dB |
 
-At sf_split each further 10 fF costs 0.055 dB on an output node and 0.29 dB on a filter output. The hand model read S21 about 0.7 dB high at sf_split against the extracted VGA benches, of which about 0.3 dB was the benches' 5 pF coupling that this sizing now counts, so the extracted top level may land near 0.4 dB there, under the plan's 0.5 dB budget and over the specification's 0 dB. The S-parameter bench will tell.
+At sf_split each further 10 fF costs 0.055 dB on an output node and 0.29 dB on a filter output. The hand model read S21 about 0.7 dB high at sf_split against the extracted VGA benches, of which about 0.3 dB was the benches' 5 pF coupling that this sizing now counts. The extracted top level, as built, fails s21_5g5 at every corner.
 
 The same run writes the predicted table of the plan's "Look-up table" section into `build/sizing/vector_modulator.json`. Each weight's magnitude is a signal share, which the VGA record maps to a DC share and the control cell's tt share curve maps to a control voltage. A zero weight takes 0 V, the converter's lowest setting, whose small share stays in the prediction. The predicted phase and gain combine each path's complex gain at tt and 5.5 GHz, referred to the I path.
 
@@ -293,7 +295,7 @@ The four filter outputs run on 0.4 um Metal5 with a gnd shield line on each side
 
 The clean-clone `.ci/run` of commit 5ac92e8 on 2026-12-23 passes drc, lvs and pex of `output` and of `vector_modulator` as one flattened block. LVS matches 355 devices and 10 ports, and Magic's extraction with `parasitics = "rc"` gives 13,890 fF and 6,141 resistors of wiring. `layout/check.py --shields` passes on all four filter outputs.
 
-`benches/supply.py`, `benches/vce.py` and `benches/modulator_loop.py` drive the extracted block through the 16 states of the predicted table, the vce bench also at zero and full share of both paths in both signs. Each runs its settings in one DC sweep, each setting starting from the one before. The extracted block does not reach its intended operating point. At tt it draws 5.6 mA against the 13.97 mA of the bias sizing and the 13.93 mA of the joined schematics, its lower-pair emitters sit at 2.27 V, so the tails are nearly off, vb sits at 3.09 V, and the bias cell's ground nodes sit 35 to 253 mV over the gnd port. LVS matches, so the joins are right, and the cause is not found yet. The benches therefore read no figure of it, as the table below shows.
+`benches/supply.py`, `benches/vce.py` and `benches/modulator_loop.py` drive the extracted block through the 16 states of the predicted table, the vce bench also at zero and full share of both paths in both signs. Each runs its settings in one DC sweep, each setting starting from the one before. The extracted block does not reach its intended operating point. At tt it draws 5.6 mA against the 13.97 mA of the bias sizing and the 13.93 mA of the joined schematics, its lower-pair emitters sit at 2.27 V, so the tails are nearly off, vb sits at 3.09 V, and the bias cell's ground nodes sit 35 to 253 mV over the gnd port. LVS matches, so the joins are right, and the cause is not found yet. The benches therefore read no figure of it, as the table below shows. At that operating point the block fails s21_5g5 and phase_rms_5g5 at every corner, phase_rms_band at every corner but sf_split, gain_rms_5g5 at tt, fast_hot and sf_split, and the predicted table by more than 1 dB in every state.
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -301,7 +303,7 @@ The clean-clone `.ci/run` of commit 5ac92e8 on 2026-12-23 passes drc, lvs and pe
 | hbt_vce | at most 1.5 V | no figure, as above, and no operating point at fast_hot in some runs | all |
 | modulator_supply_sizing | at most 3 % from the sizing at tt | no figure, 59.9 % before the refusal | tt |
 | modulator_cm_error | at most 30 mV | no figure, 311 to 378 mV before the refusal | all |
-| modulator_cm_phase_margin | at least 45 degrees | 71.8 degrees | fs_split |
+| modulator_cm_phase_margin | at least 45 degrees | 71.8 degrees, read at the same wrong operating point | fs_split |
 
 The supply bench refuses a supply more than 25 % from the sizing's, and the vce bench refuses outputs more than 200 mV from their target, so that no figure of the wrong operating point passes a row. Before those refusals the clean-clone run of 5ac92e8 read 5.93 mA at worst for supply_current and 59.9 % for modulator_supply_sizing.
 
