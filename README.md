@@ -260,7 +260,7 @@ The table below is what `make sizing` printed on 2026-12-23.
 | sf_split | 3390 ohm, 74.0 fF | 4.93 dB | 6.14 dB | 0.390 dB | 0.82 dB |
 | fs_split | 16667 ohm, 54.5 fF | 4.23 dB | 8.28 dB | 0.421 dB | 3.63 dB |
 
-At sf_split each further 10 fF costs 0.055 dB on an output node and 0.29 dB on a filter output. The hand model read S21 about 0.7 dB high at sf_split against the extracted VGA benches, of which about 0.3 dB was the benches' 5 pF coupling that this sizing now counts. The extracted top level, as built, fails s21_5g5 at every corner.
+At sf_split each further 10 fF costs 0.055 dB on an output node and 0.29 dB on a filter output. The hand model read S21 about 0.7 dB high at sf_split against the extracted VGA benches, of which about 0.3 dB was the benches' 5 pF coupling that this sizing now counts. The extracted top level, as built, fails s21_5g5 at every corner in the run that Results names.
 
 The same run writes the predicted table of the plan's "Look-up table" section into `build/sizing/vector_modulator.json`. Each weight's magnitude is a signal share, which the VGA record maps to a DC share and the control cell's tt share curve maps to a control voltage. A zero weight takes 0 V, the converter's lowest setting, whose small share stays in the prediction. The predicted phase and gain combine each path's complex gain at tt and 5.5 GHz, referred to the I path.
 
@@ -295,7 +295,7 @@ The four filter outputs run on 0.4 um Metal5 with a gnd shield line on each side
 
 The clean-clone `.ci/run` of commit 5ac92e8 on 2026-12-23 passes drc, lvs and pex of `output` and of `vector_modulator` as one flattened block. LVS matches 355 devices and 10 ports, and Magic's extraction with `parasitics = "rc"` gives 13,890 fF and 6,141 resistors of wiring. `layout/check.py --shields` passes on all four filter outputs.
 
-`benches/supply.py`, `benches/vce.py` and `benches/modulator_loop.py` drive the extracted block through the 16 states of the predicted table, the vce bench also at zero and full share of both paths in both signs. Each runs its settings in one DC sweep, each setting starting from the one before. The extracted block does not reach its intended operating point. At tt it draws 5.6 mA against the 13.97 mA of the bias sizing and the 13.93 mA of the joined schematics, its lower-pair emitters sit at 2.27 V, so the tails are nearly off, vb sits at 3.09 V, and the bias cell's ground nodes sit 35 to 253 mV over the gnd port. LVS matches, so the joins are right, and the cause is not found yet. The benches therefore read no figure of it, as the table below shows. At that operating point the block fails s21_5g5 and phase_rms_5g5 at every corner, phase_rms_band at every corner but sf_split, gain_rms_5g5 at tt, fast_hot and sf_split, and the predicted table by more than 1 dB in every state.
+`benches/supply.py`, `benches/vce.py` and `benches/modulator_loop.py` drive the extracted block through the 16 states of the predicted table, the vce bench also at zero and full share of both paths in both signs. Each runs its settings in one DC sweep, each setting starting from the one before. The extracted block does not reach its intended operating point. At tt it draws 5.6 mA against the 13.97 mA of the bias sizing and the 13.93 mA of the joined schematics, its lower-pair emitters sit at 2.27 V, so the tails are nearly off, vb sits at 3.09 V, and the bias cell's ground nodes sit 35 to 253 mV over the gnd port. LVS matches, so the joins are right, and the cause is not found yet. The benches therefore read no figure of it, as the table below shows. A run of the extracted top level of commit 676fff4 in the 16 states at the five corners, made outside the sign-off because the S-parameter bench is not written yet, shows that at that operating point the block fails s21_5g5 and phase_rms_5g5 at every corner, phase_rms_band at every corner but sf_split, gain_rms_5g5 at tt, fast_hot and sf_split, and the predicted table by more than 1 dB in every state.
 
 | row | limit | worst | corner |
 |---|---|---|---|
